@@ -5,7 +5,7 @@ PYTHON  ?= python3
 SIGNOFF ?= signoff
 CONFIG  := signoff/flash4.toml
 
-.PHONY: all generated encoder test signoff check bench conversion clean
+.PHONY: all generated encoder test signoff check bench conversion corners clean
 
 BENCH   ?= ramp64
 CORNER  ?= tt
@@ -49,6 +49,13 @@ bench: all
 
 conversion:
 	$(MAKE) bench BENCH=ramp64 CORNER=tt
+
+# ----------------------------------------------------------------------------
+# Thresholds and ENOB with 24 mismatch samples at every corner, outside CI
+# ----------------------------------------------------------------------------
+corners: all
+	$(SIGNOFF) sim $(CONFIG) thresholds model --corner tt,ss,ff --samples 24 \
+	    --out build/signoff/corners
 
 clean:
 	rm -rf build

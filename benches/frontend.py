@@ -2,24 +2,31 @@
 # frontend.py                 front-end deck and threshold search
 # ============================================================================
 import os
-import subprocess
 from pathlib import Path
 
 import numpy as np
+
+import runner
 
 ROOT = Path(__file__).resolve().parent.parent
 CELLS = range(1, 16)
 LSB = 0.05
 PERIOD = 5e-9
 FIRST_EDGE = 1e-9
+MOVE = 3.1e-9              # input moves this long after its cycle's clock edge
+EDGE = 0.1e-9              # input edge
 VCMI = 0.7
 REFERENCE = 0.35
-CONFIRM = 0.003            # confirmation probes either side of the first estimate
-FINAL = 0.5e-3             # final probes either side of the refined estimate
+FINAL = 0.5e-3             # probes either side of an estimate
 WINDOW = 2 * FINAL         # widest bracket of real decisions that is reported
 SLACK = 1e-9               # rounding allowance on a bracket's width
-BISECTION_ROUNDS = 8       # rounds of bisection; 5 close any 50 mV bracket
-BISECTION_PROBES = 3       # probes of one comparator in one bisection round
+WARM_UP = 2                # cycles before the first probe
+HISTORY_SLACK = 10e-3      # a probe's previous sample lies this close to its mirror, 0.1 mV at 1 % memory
+PROBES = 12                # decisions of one comparator after the mid-codes
+NEAR = 5e-3                # decisions this close to an estimate refine it
+SURPRISES = 2              # wrong-side decisions before a comparator is bisected
+CYCLES = 160               # cycles of a whole search
+READ_BEFORE_RESET = 0.05e-9
 GRID = np.arange(0.1e-9, 1.5e-9, 10e-12)
 LIMIT = 0.3
 
@@ -36,6 +43,24 @@ def mid_codes():
     return [(j - 7.5) * LSB for j in range(16)]
 
 
+def opening_codes():
+    """Mid-codes from the outside in, each pair as a mirror of the other.
+
+    A filler at the mirror of each new magnitude gives its first code the
+    history that the search asks of every probe.
+    """
+    codes = []
+    for level in sorted(mid_codes(), reverse=True)[:8]:
+        codes += ([] if not codes else [-level]) + [level, -level]
+    return codes
+
+
+def is_mirror_history(previous, level):
+    """True where the previous sample is the mirror of the level within HISTORY_SLACK,
+    as consecutive samples of a full-scale sine near Nyquist are."""
+    return previous is not None and abs(previous + level) <= HISTORY_SLACK + SLACK
+
+
 # ----------------------------------------------------------------------------
 # Deck
 # ----------------------------------------------------------------------------
@@ -43,9 +68,9 @@ def input_pwl(levels, sign, common=VCMI):
     """Differential probe levels, one a cycle, each set at the start of its track phase."""
     points = [(0.0, common + sign * levels[0] / 2)]
     for cycle in range(1, len(levels)):
-        start = FIRST_EDGE + (cycle - 1) * PERIOD + 3.1e-9
+        start = FIRST_EDGE + (cycle - 1) * PERIOD + MOVE
         points.append((start, common + sign * levels[cycle - 1] / 2))
-        points.append((start + 0.1e-9, common + sign * levels[cycle] / 2))
+        points.append((start + EDGE, common + sign * levels[cycle] / 2))
     return " ".join(f"{time:.4e} {value:.6f}" for time, value in points)
 
 
@@ -74,24 +99,9 @@ def environment():
         raise SearchError(f"sign-off environment incomplete ({error})") from None
 
 
-def probe_control(saves, end):
-    """Transient of a probe run, written to probes.txt on a uniform time step."""
-    return f""".control
-option reltol=1e-3
-save v(clkc) {saves}
-tran 10p {end:.4e} 0 50p
-linearize v(clkc) {saves}
-set wr_singlescale
-set wr_vecnames
-wrdata probes.txt v(clkc) {saves}
-.endc
-.end
-"""
-
-
-def deck(levels, header, netlist, title="flash4 front end, threshold probes", common=VCMI):
-    """One cycle a level: clock buffer, track-and-hold, array and latches."""
-    end = FIRST_EDGE + len(levels) * PERIOD - 1e-9
+def probe_deck(header, netlist, cycles=CYCLES, title="flash4 front end, threshold probes"):
+    """Clock buffer, track-and-hold, array and latches; the input comes from the search."""
+    end = FIRST_EDGE + cycles * PERIOD
     outputs = " ".join(f"t{k}p t{k}n" for k in CELLS)
     saves = " ".join(f"v(t{k}p) v(t{k}n)" for k in CELLS)
     latches = "\n".join(f"XSR{k:<3}t{k}p t{k}n q{k} vdd 0 sr_latch\nXWQ{k:<3}q{k} 0 cparasitic c=5f"
@@ -107,8 +117,8 @@ VDD   vdd   0     {{vdd}}
 VCK   clks  0     pulse(0 {{vdd}} {FIRST_EDGE:.3e} 50p 50p 2.45n 5n)
 RCK   clks  clk   50
 
-* input and references
-{sources(f"pwl({input_pwl(levels, 1, common)})", f"pwl({input_pwl(levels, -1, common)})")}
+* input from the search, references
+{sources("dc 0 external", "dc 0 external")}
 
 * front end
 XCK   clk ph1e ph1e_b ph1 ph1_b ph2 ph2_b clkc clkd vdd 0 clock_buffer
@@ -116,25 +126,35 @@ XTH   vinp vinn vcmi refp refn vcm ph1e ph1e_b ph1 ph1_b ph2 ph2_b sp sn rp rn c
 XARR  sp sn rp rn cm clkc {outputs} vdd 0 comparator_array
 {latches}
 
-{probe_control(saves, end)}"""
+.save v(clkc) {saves}
+.tran 10p {end:.4e} 0 50p
+.end
+"""
+
+
+def probe_control(saves, end):
+    """Transient of a batch probe run, written to probes.txt on a uniform time step."""
+    return f""".control
+save v(clkc) {saves}
+tran 10p {end:.4e} 0 50p
+linearize v(clkc) {saves}
+set wr_singlescale
+set wr_vecnames
+wrdata probes.txt v(clkc) {saves}
+.endc
+.end
+"""
 
 
 def run_deck(text, folder, name):
-    folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / f"{name}.sp").write_text(text)
-    result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True,
-                            text=True, timeout=3600)
-    log = result.stdout + result.stderr
-    (folder / f"{name}.log").write_text(log)
-    if result.returncode != 0 or "Error" in log:
-        raise SearchError(f"ngspice failed on {folder / name}.sp")
-    return read_probes(folder / "probes.txt")
+    """A batch probe run, read back as waveforms."""
+    try:
+        runner.batch(text, folder, name)
+    except runner.SpiceError as error:
+        raise SearchError(str(error)) from None
+    return read_probes(Path(folder) / "probes.txt")
 
 
-# ----------------------------------------------------------------------------
-# Reading a probe run
-# ----------------------------------------------------------------------------
 def read_probes(path):
     path = Path(path)
     if not path.is_file():
@@ -142,7 +162,7 @@ def read_probes(path):
     lines = [line for line in path.read_text().splitlines() if not line.startswith("#")]
     if len(lines) < 3:
         raise SearchError(f"{path} has no data")
-    names = lines[0].split()
+    names = [name[2:-1] if name.startswith("v(") else name for name in lines[0].split()]
     try:
         data = np.array([[float(field) for field in line.split()] for line in lines[1:]])
     except ValueError as error:
@@ -152,6 +172,9 @@ def read_probes(path):
     return {name: data[:, index] for index, name in enumerate(names)}
 
 
+# ----------------------------------------------------------------------------
+# Reading the comparators cycle by cycle
+# ----------------------------------------------------------------------------
 def crossings(time, signal, level, rising=True):
     above = signal > level
     index = np.nonzero((~above[:-1] & above[1:]) if rising else (above[:-1] & ~above[1:]))[0]
@@ -159,35 +182,69 @@ def crossings(time, signal, level, rising=True):
         * (time[index + 1] - time[index])
 
 
-def cycle_readings(waves, vdd, cycles):
-    """Decision sign and imbalance waveform of every comparator in every cycle.
+class CycleReader:
+    """Decision and imbalance of every comparator, one cycle at a time, from time points.
 
-    The decision is the sign of v(TkN)-v(TkP) just before CLKC falls. The
+    Node voltages come by node name, as the shared library sends them. The
+    decision is the sign of v(TkN)-v(TkP) just before CLKC falls. The
     imbalance is kept as a waveform over the evaluation, sampled on a common
     grid from the rise of CLKC, so that two cycles can later be compared at
     the same instant.
     """
-    for name in ["time", "v(clkc)"] + [f"v(t{k}{side})" for k in CELLS for side in "pn"]:
-        if name not in waves:
-            raise SearchError(f"no column {name}")
-    time = waves["time"]
-    rises = crossings(time, waves["v(clkc)"], vdd / 2, True)
-    falls = crossings(time, waves["v(clkc)"], vdd / 2, False)
-    if len(rises) < cycles:
-        raise SearchError(f"{len(rises)} comparator clock edges for {cycles} cycles")
-    decisions = np.zeros((cycles, 16))
-    imbalances = np.zeros((cycles, 16, len(GRID)))
-    for cycle in range(cycles):
-        start = rises[cycle]
-        later = falls[falls > start]
-        if len(later) == 0:
-            raise SearchError(f"cycle {cycle}: no falling comparator clock")
-        if later[0] - start < GRID[-1] + 0.05e-9:
-            raise SearchError(f"cycle {cycle}: evaluation shorter than the reading grid")
+
+    def __init__(self, vdd):
+        self.half = vdd / 2
+        self.names = ["clkc"] + [f"t{k}{side}" for k in CELLS for side in "pn"]
+        self.rows = []
+        self.rise = None
+
+    def add(self, time, values):
+        """Take one time point; return (decisions, imbalances) when a cycle's CLKC falls."""
+        try:
+            row = [time] + [values[name] for name in self.names]
+        except KeyError as error:
+            raise SearchError(f"no column {error}") from None
+        previous = self.rows[-1] if self.rows else None
+        self.rows.append(row)
+        if previous is None:
+            return None
+        clock, last = row[1], previous[1]
+        if last <= self.half < clock:
+            self.rise = previous[0] + (self.half - last) / (clock - last) * (time - previous[0])
+            self.rows = self.rows[-2:]
+            return None
+        if self.rise is None or not last > self.half >= clock:
+            return None
+        fall = previous[0] + (last - self.half) / (last - clock) * (time - previous[0])
+        if fall - self.rise < GRID[-1] + READ_BEFORE_RESET:
+            raise SearchError(f"evaluation of {(fall - self.rise) * 1e9:.3f} ns is shorter "
+                              "than the reading grid")
+        data = np.array(self.rows)
+        decisions = np.zeros(16)
+        imbalances = np.zeros((16, len(GRID)))
         for k in CELLS:
-            difference = waves[f"v(t{k}n)"] - waves[f"v(t{k}p)"]
-            decisions[cycle, k] = np.sign(np.interp(later[0] - 0.05e-9, time, difference))
-            imbalances[cycle, k] = np.interp(start + GRID, time, difference)
+            difference = data[:, 2 * k + 1] - data[:, 2 * k]
+            decisions[k] = np.sign(np.interp(fall - READ_BEFORE_RESET, data[:, 0], difference))
+            imbalances[k] = np.interp(self.rise + GRID, data[:, 0], difference)
+        self.rise = None
+        self.rows = self.rows[-1:]
+        return decisions, imbalances
+
+
+def cycle_readings(waves, vdd, cycles):
+    """Decisions and imbalances of the first cycles of a batch run, through CycleReader."""
+    reader = CycleReader(vdd)
+    if "time" not in waves:
+        raise SearchError("no column time")
+    readings = []
+    for index, time in enumerate(waves["time"]):
+        reading = reader.add(time, {name: wave[index] for name, wave in waves.items()})
+        if reading is not None:
+            readings.append(reading)
+    if len(readings) < cycles:
+        raise SearchError(f"{len(readings)} comparator clock edges for {cycles} cycles")
+    decisions = np.array([reading[0] for reading in readings[:cycles]])
+    imbalances = np.array([reading[1] for reading in readings[:cycles]])
     return decisions, imbalances
 
 
@@ -229,11 +286,31 @@ def interpolate(low_level, high_level, low_imbalance, high_imbalance):
     return low_level + share * (high_level - low_level)
 
 
-def readings(run, levels, name, vdd):
-    """Decisions and imbalances of a probe run, after one warm-up cycle."""
-    waves = run([levels[0]] + list(levels), name)
-    decisions, imbalances = cycle_readings(waves, vdd, len(levels) + 1)
-    return decisions[1:], imbalances[1:]
+def coarse(run, vdd):
+    """Every threshold from the sixteen mid-codes of one batch run, after a warm-up
+    cycle, interpolated in its bracket; run(levels, name) returns waveforms."""
+    codes = mid_codes()
+    waves = run([codes[0]] + codes, "probes")
+    decisions, imbalances = cycle_readings(waves, vdd, len(codes) + 1)
+    decisions, imbalances = decisions[1:], imbalances[1:]
+    thresholds = {}
+    for k in CELLS:
+        low, high = bracket(codes, decisions[:, k])
+        thresholds[k] = interpolate_waves(codes[low], codes[high], imbalances[low, k],
+                                          imbalances[high, k])
+    return thresholds, len(codes) + 1
+
+
+def secant(first, second, fallback):
+    """Zero of the line through two (level, decision, imbalance) points, read at the
+    latest instant where both imbalances are below LIMIT and differ."""
+    (level1, _, wave1), (level2, _, wave2) = first, second
+    good = (np.abs(wave1) < LIMIT) & (np.abs(wave2) < LIMIT) & (wave1 != wave2)
+    if level1 == level2 or not good.any():
+        return fallback
+    index = np.nonzero(good)[0][-1]
+    zero = level1 - wave1[index] * (level2 - level1) / (wave2[index] - wave1[index])
+    return zero if np.isfinite(zero) else fallback
 
 
 def narrow(ends, cell, level, decision, imbalance):
@@ -273,119 +350,214 @@ def farther_edge(low, high, target):
     return low if abs(low - target) > abs(high - target) else high
 
 
-def bisection_levels(ends):
-    """Probe levels of one bisection round, all strictly inside the bracket.
+# ----------------------------------------------------------------------------
+# Search
+# ----------------------------------------------------------------------------
+class Search:
+    """Every threshold of the front end from one cycle of decisions after another.
 
-    A bracket of at most BISECTION_PROBES + 1 windows is cut into equal parts
-    no wider than WINDOW, which closes it in this round. A wider one gets its
-    midpoint, which halves it whatever the decisions, and two probes FINAL
-    either side of the false-position zero of its end imbalances (kept inside
-    the bracket), which close it at once when that zero is within FINAL of the
-    threshold. The imbalances only place probes; decisions move the ends.
+    next_level() gives the input of the next cycle, or None once every
+    threshold is bounded, and record() takes that cycle's decisions and
+    imbalances. Two warm-up cycles start the circuit in its periodic state.
+    The sixteen mid-codes then bracket each threshold, from the outside in,
+    with a filler before each new magnitude.
+    Each later probe is placed 0.5 mV beyond the false-position zero of its
+    bracket's end imbalances, on the side that closes the bracket if the
+    estimate holds; after SURPRISES wrong-side decisions a comparator is
+    bisected. The imbalances only place probes, decisions alone move the
+    ends, and a threshold is reported as the edge of its 1 mV window farther
+    from ideal.
+
+    Every probe follows its mirror sample (within HISTORY_SLACK), as each
+    sample of a full-scale sine near Nyquist does, so the thresholds carry the
+    track-and-hold memory of that input. Where no planned probe has such a
+    predecessor, a filler cycle at the mirror of the outermost planned probe
+    is inserted. Decisions of a cycle without such a predecessor move no
+    bracket.
     """
-    low, high = ends["low"][0], ends["high"][0]
-    parts = int(np.ceil((high - low) / WINDOW - SLACK / WINDOW))
-    if parts <= BISECTION_PROBES + 1:
-        levels = [low + (high - low) * part / parts for part in range(1, parts)]
-    else:
-        guess = interpolate_waves(low, high, ends["low"][1], ends["high"][1])
-        guess = min(max(guess, low + FINAL), high - FINAL)
-        levels = [guess - FINAL, (low + high) / 2, guess + FINAL]
-    return sorted({level for level in levels if low < level < high})
+
+    def __init__(self):
+        self.opening = [-opening_codes()[0]] * WARM_UP + opening_codes()
+        self.levels = []
+        self.kinds = []
+        self.kind = None
+        self.targets = []
+        self.decisions = []
+        self.readings = []
+        self.ends = {}
+        self.probes = {k: 0 for k in CELLS}
+        self.surprises = {k: 0 for k in CELLS}
+        self.target = None
+        self.points = {k: [] for k in CELLS}
+        self.fillers = 0
+
+    @property
+    def cycles(self):
+        return len(self.levels)
+
+    def plan(self, k):
+        """Next probe of comparator k and the decision it is expected to give (0: none).
+
+        The first estimate is the false-position zero of the bracket's ends. A
+        lone decision near it is followed by one WINDOW toward the threshold,
+        and two near ones give a secant through their imbalances, which the
+        next probe straddles by FINAL.
+        """
+        ends = self.ends[k]
+        low, high = ends["low"][0], ends["high"][0]
+        if high - low <= 2 * WINDOW + SLACK or self.surprises[k] >= SURPRISES:
+            return (low + high) / 2, 0
+        estimate = interpolate_waves(low, high, ends["low"][1], ends["high"][1])
+        near = sorted((point for point in self.points[k] if abs(point[0] - estimate) <= NEAR),
+                      key=lambda point: abs(point[0] - estimate))
+        if len(near) == 1:
+            level, decision, _ = near[0]
+            step = level - decision * WINDOW
+            return min(max(step, low + FINAL / 2), high - FINAL / 2), 0
+        if len(near) >= 2:
+            estimate = secant(near[0], near[1], estimate)
+        estimate = min(max(estimate, low + FINAL), high - FINAL)
+        if estimate - low > high - estimate:
+            return estimate - FINAL, -1
+        return estimate + FINAL, 1
+
+    def next_level(self):
+        cycle = len(self.levels)
+        self.target = None
+        if cycle < len(self.opening):
+            self.kind = "warm-up" if cycle < WARM_UP else "mid-code"
+            return self.opening[cycle]
+        if cycle >= CYCLES:
+            raise SearchError(f"thresholds still open after {CYCLES} cycles: "
+                              + ", ".join(str(k) for k in self.open_cells()))
+        plans = {k: self.plan(k) for k in self.open_cells()}
+        if not plans:
+            return None
+        previous = self.levels[-1]
+        ready = [k for k in plans if is_mirror_history(previous, plans[k][0])]
+        if not ready:
+            outermost = max(plans, key=lambda k: (abs(plans[k][0]), -k))
+            self.fillers += 1
+            self.kind = "filler"
+            return -plans[outermost][0]
+        k = max(ready, key=lambda k: (abs(plans[k][0]), -k))
+        self.probes[k] += 1
+        if self.probes[k] > PROBES:
+            raise SearchError(f"comparator {k}: bracket still wider than 1 mV after {PROBES} "
+                              f"probes, {self.ends[k]['low'][0] * 1e3:.4f} to "
+                              f"{self.ends[k]['high'][0] * 1e3:.4f} mV")
+        self.target = (k, plans[k][1])
+        self.kind = "probe"
+        return plans[k][0]
+
+    def open_cells(self):
+        return [k for k in CELLS if not is_closed(self.ends[k])]
+
+    def record(self, level, decisions, imbalances):
+        previous = self.levels[-1] if self.levels else None
+        self.levels.append(level)
+        self.kinds.append(self.kind)
+        self.targets.append(self.target[0] if self.target else None)
+        self.decisions.append(np.asarray(decisions))
+        cycle = len(self.levels) - 1
+        if cycle < WARM_UP:
+            return
+        if cycle < len(self.opening):
+            if is_mirror_history(previous, level):
+                self.readings.append((level, decisions, imbalances))
+            if cycle == len(self.opening) - 1:
+                self.bracket_all()
+            return
+        if self.target is not None:
+            k, expected = self.target
+            if decisions[k] == 0 or (expected and np.sign(decisions[k]) != expected):
+                self.surprises[k] += 1
+        if is_mirror_history(previous, level):
+            for k in CELLS:
+                narrow(self.ends[k], k, level, decisions[k], imbalances[k])
+                if decisions[k]:
+                    self.points[k].append((level, decisions[k], imbalances[k]))
+
+    def bracket_all(self):
+        levels = [level for level, _, _ in self.readings]
+        for k in CELLS:
+            low, high = bracket(levels, [decisions[k] for _, decisions, _ in self.readings])
+            self.ends[k] = {"low": [levels[low], self.readings[low][2][k]],
+                            "high": [levels[high], self.readings[high][2][k]]}
+            self.points[k] = [(level, decisions[k], imbalances[k])
+                              for level, decisions, imbalances in self.readings if decisions[k]]
+
+    def thresholds(self):
+        return {k: farther_edge(self.ends[k]["low"][0], self.ends[k]["high"][0], ideal(k))
+                for k in CELLS}
 
 
-def coarse(run, vdd):
-    """Every threshold from the sixteen mid-codes alone, interpolated in its bracket."""
-    codes = mid_codes()
-    decisions, imbalances = readings(run, codes, "probes", vdd)
-    thresholds = {}
-    for k in CELLS:
-        low, high = bracket(codes, decisions[:, k])
-        thresholds[k] = interpolate_waves(codes[low], codes[high], imbalances[low, k],
-                                          imbalances[high, k])
-    return thresholds, len(codes) + 1
+def search(cycle):
+    """Run a Search against cycle(level) -> (decisions, imbalances), one call a cycle."""
+    state = Search()
+    while (level := state.next_level()) is not None:
+        state.record(level, *cycle(level))
+    return state
 
 
-def search(run, vdd):
-    """Every threshold of the front end, from the probes that run(levels, name) simulates.
+# ----------------------------------------------------------------------------
+# The search on the transistors, one transient
+# ----------------------------------------------------------------------------
+class Stimulus:
+    """Differential input levels, each moving in at MOVE after its cycle's edge."""
 
-    Returns the thresholds, the number of simulated cycles (warm-ups included)
-    and the sorted list of the comparators that needed bisection.
+    def __init__(self, first, common=VCMI):
+        self.common = common
+        self.starts = [0.0]
+        self.levels = [first]
 
-    The sixteen mid-codes bracket each threshold and give a first estimate from
-    the imbalances; two probes 3 mV either side confirm it and refine it by
-    interpolation. The interpolated imbalance misses latch offset and late
-    kickback, so a final round probes every refined estimate 0.5 mV either side:
-    where both decide as expected, real decisions bound the threshold to a 1 mV
-    window. Where a confirmation or a final probe fails, bisection with real
-    decisions closes the bracket that the decisions so far give to 1 mV, within
-    BISECTION_ROUNDS rounds or the search fails. Each threshold is reported as
-    the edge of its window farther from the ideal level, so the error is never
-    understated.
+    def add(self, level, now):
+        nominal = FIRST_EDGE + (len(self.levels) - 1) * PERIOD + MOVE
+        self.starts.append(max(nominal, now))
+        self.levels.append(level)
 
-    A point that needs no bisection costs 79 simulated cycles: 17 for the
-    mid-codes, 31 for the confirmations and 31 for the final probes, one
-    warm-up cycle in each run.
-    """
-    codes = mid_codes()
-    decisions, imbalances = readings(run, codes, "probes", vdd)
-    cycles = len(codes) + 1
-    ends, estimates = {}, {}
-    for k in CELLS:
-        low, high = bracket(codes, decisions[:, k])
-        ends[k] = {"low": [codes[low], imbalances[low, k]],
-                   "high": [codes[high], imbalances[high, k]]}
-        estimates[k] = interpolate_waves(codes[low], codes[high], imbalances[low, k],
-                                         imbalances[high, k])
+    def late(self):
+        return sum(1 for index, start in enumerate(self.starts[1:])
+                   if start > FIRST_EDGE + index * PERIOD + MOVE)
 
-    # confirmation 3 mV either side, and the refined estimate between them
-    levels = [estimates[k] + side * CONFIRM for k in CELLS for side in (-1, 1)]
-    decisions, imbalances = readings(run, levels, "confirm", vdd)
-    cycles += len(levels) + 1
-    refined, bisected = {}, []
-    for index, k in enumerate(CELLS):
-        below, above = 2 * index, 2 * index + 1
-        for probe in (below, above):
-            narrow(ends[k], k, levels[probe], decisions[probe, k], imbalances[probe, k])
-        if decisions[below, k] < 0 < decisions[above, k]:
-            refined[k] = interpolate_waves(levels[below], levels[above],
-                                           imbalances[below, k], imbalances[above, k])
-        else:
-            bisected.append(k)
+    def differential(self, time):
+        index = np.searchsorted(self.starts, time, side="right") - 1
+        if index <= 0:
+            return self.levels[0]
+        share = min((time - self.starts[index]) / EDGE, 1.0)
+        return self.levels[index - 1] + share * (self.levels[index] - self.levels[index - 1])
 
-    # final probes 0.5 mV either side of each refined estimate, kept in the bracket
-    final = [k for k in CELLS if k in refined and not is_closed(ends[k])]
-    if final:
-        levels = []
-        for k in final:
-            centre = min(max(refined[k], ends[k]["low"][0] + FINAL), ends[k]["high"][0] - FINAL)
-            levels += [centre - FINAL, centre + FINAL]
-        decisions, imbalances = readings(run, levels, "final", vdd)
-        cycles += len(levels) + 1
-        for index, k in enumerate(final):
-            for probe in (2 * index, 2 * index + 1):
-                narrow(ends[k], k, levels[probe], decisions[probe, k], imbalances[probe, k])
-            if not is_closed(ends[k]):
-                bisected.append(k)
-    bisected.sort()
+    def value(self, node, time):
+        sign = {"vinp": 1, "vinn": -1}.get(node)
+        if sign is None:
+            raise SearchError(f"no external source {node}")
+        return self.common + sign * self.differential(time) / 2
 
-    # bisection with real decisions, a round a run for every open bracket
-    for round_number in range(BISECTION_ROUNDS):
-        plan = [(k, level) for k in bisected if not is_closed(ends[k])
-                for level in bisection_levels(ends[k])]
-        if not plan:
-            break
-        levels = [level for _, level in plan]
-        decisions, imbalances = readings(run, levels, f"bisect{round_number}", vdd)
-        cycles += len(levels) + 1
-        for index, (k, level) in enumerate(plan):
-            narrow(ends[k], k, level, decisions[index, k], imbalances[index, k])
-    still_open = [k for k in CELLS if not is_closed(ends[k])]
-    if still_open:
-        raise SearchError("brackets still wider than 1 mV after "
-                          f"{BISECTION_ROUNDS} rounds of bisection: "
-                          + ", ".join(f"comparator {k} {ends[k]['low'][0] * 1e3:.4f} to "
-                                      f"{ends[k]['high'][0] * 1e3:.4f} mV" for k in still_open))
-    thresholds = {k: farther_edge(ends[k]["low"][0], ends[k]["high"][0], ideal(k))
-                  for k in CELLS}
-    return thresholds, cycles, bisected
+
+def run_search(header, netlist, folder, vdd, name="probes", common=VCMI):
+    """The Search on the front end in one transient of ngspice's shared library."""
+    state = Search()
+    reader = CycleReader(vdd)
+    stimulus = Stimulus(state.next_level(), common)
+    done = []
+
+    def point(time, values):
+        reading = reader.add(time, values)
+        if reading is None:
+            return True
+        state.record(stimulus.levels[len(state.levels)], *reading)
+        level = state.next_level()
+        if level is None:
+            done.append(time)
+            return False
+        stimulus.add(level, time)
+        return True
+
+    transient = runner.Transient(probe_deck(header, netlist), folder, name, stimulus.value, point)
+    try:
+        transient.run()
+    except runner.SpiceError as error:
+        raise SearchError(str(error)) from None
+    if not done:
+        raise SearchError("the transient ended before every threshold was bounded")
+    return state, stimulus.late()

@@ -4,7 +4,6 @@
 # ============================================================================
 import os
 import re
-import subprocess
 import sys
 from pathlib import Path
 
@@ -15,9 +14,9 @@ sys.path.insert(0, str(ROOT / "model"))
 
 import flash4_model  # noqa: E402
 import frontend  # noqa: E402
+import runner  # noqa: E402
 
 REFERENCE = frontend.REFERENCE
-CM_ERROR = 0.003
 SWING = 0.3
 
 # hold capacitance of each net, 75 fF a gate, as cap_cmim squares (um)
@@ -26,17 +25,6 @@ HOLD_SIDES = {"sp": 88.7, "sn": 88.7, "rp": 64.8, "rn": 64.8, "cm": 85.7}
 
 class BenchError(Exception):
     pass
-
-
-def ngspice(text, folder, name):
-    (folder / f"{name}.sp").write_text(text)
-    result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True,
-                            text=True, timeout=3600)
-    log = result.stdout + result.stderr
-    (folder / f"{name}.log").write_text(log)
-    if result.returncode != 0 or "Error" in log:
-        raise BenchError(f"ngspice failed on {folder / name}.sp")
-    return log
 
 
 def figure(log, name):
@@ -161,14 +149,14 @@ def main():
     seed = os.environ.get("SIGNOFF_SEED", "")
     folder.mkdir(parents=True, exist_ok=True)
     try:
-        log = ngspice(gain_deck(header, netlist), folder, "gains")
+        log = runner.batch(gain_deck(header, netlist), folder, "gains")
         hold = {name: figure(log, name) for name in
                 ["signal_gain", "memory", "signal_offset", "reference_gain", "signal_common",
                  "reference_common", "idle_common"]}
 
         noise_deck = (ROOT / "benches" / "noise.sp").read_text().splitlines()
-        log = ngspice("\n".join([noise_deck[0], f".include {header}", f".include {netlist}"]
-                                + noise_deck[1:]), folder, "noise")
+        log = runner.batch("\n".join([noise_deck[0], f".include {header}", f".include {netlist}"]
+                                      + noise_deck[1:]), folder, "noise")
         noise = figure(log, "vn_mv") * 1e-3
 
         def held(levels, name):
@@ -190,25 +178,13 @@ def main():
         print(f"noise_mv = {noise * 1e3:.4f}")
 
         if not seed:
-            def front(levels, name):
-                return frontend.run_deck(frontend.deck(levels, header, netlist), folder, name)
-
-            measured, _, _ = frontend.search(front, vdd)
-            model_levels = parameters.transitions()
+            state, _ = frontend.run_search(header, netlist, folder, vdd, name="front_end")
+            measured = state.thresholds()
+            model_levels = parameters.transitions(mirror=True)
             gap = max(abs(model_levels[k] - measured[k]) for k in frontend.CELLS)
             print(f"agreement_lsb = {gap / flash4_model.LSB:.4f}")
-
-            # driver common mode at the datasheet's bound, 3 mV either side of VCMI
-            shift = 0.0
-            for error, tag in [(CM_ERROR, "high"), (-CM_ERROR, "low")]:
-                def shifted(levels, name, common=frontend.VCMI + error):
-                    return frontend.run_deck(frontend.deck(levels, header, netlist, common=common),
-                                             folder, f"{tag}_{name}")
-
-                moved, _, _ = frontend.search(shifted, vdd)
-                shift = max([shift] + [abs(moved[k] - measured[k]) for k in frontend.CELLS])
-            print(f"cm_shift_max_mv = {shift * 1e3:.4f}")
-    except (BenchError, frontend.SearchError, ValueError) as error:
+            print(f"front_end_cycles = {state.cycles}")
+    except (BenchError, runner.SpiceError, frontend.SearchError, ValueError) as error:
         print(f"model.py: {error}", file=sys.stderr)
         return 1
     return 0

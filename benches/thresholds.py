@@ -12,22 +12,17 @@ import frontend  # noqa: E402
 def main():
     try:
         header, netlist, folder, vdd = frontend.environment()
-    except frontend.SearchError as error:
-        print(f"thresholds.py: {error}", file=sys.stderr)
-        return 1
-
-    def run(levels, name):
-        return frontend.run_deck(frontend.deck(levels, header, netlist), folder, name)
-
-    try:
-        thresholds, cycles, bisected = frontend.search(run, vdd)
+        state, late = frontend.run_search(header, netlist, folder, vdd)
+        thresholds = state.thresholds()
     except frontend.SearchError as error:
         print(f"thresholds.py: {error}", file=sys.stderr)
         return 1
     for k in frontend.CELLS:
         print(f"error_{k:02d}_mv = {(thresholds[k] - frontend.ideal(k)) * 1e3:.4f}")
-    print(f"cycles = {cycles}")
-    print(f"bisected = {len(bisected)}")
+    print(f"cycles = {state.cycles}")
+    print(f"fillers = {state.fillers}")
+    print(f"bisected = {sum(1 for k in frontend.CELLS if state.surprises[k] >= frontend.SURPRISES)}")
+    print(f"late_moves = {late}")
     return 0
 
 

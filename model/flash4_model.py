@@ -38,10 +38,15 @@ class Parameters:
     window: float = 0.0
     memory: float = 0.0
 
-    def transitions(self):
-        """Transition level of every comparator at the converter input, in volts."""
+    def transitions(self, mirror=False):
+        """Transition level of every comparator at the converter input, in volts.
+
+        After a mirror sample, v[n-1] = -v[n] as near Nyquist, the held signal
+        is v (1 - m), so every level moves out by 1 / (1 - m).
+        """
         ratio = self.reference_gain / self.signal_gain
-        return {k: ratio * (k - 8) * LSB + self.gate_errors.get(k, 0.0) / self.signal_gain
+        scale = 1 / (1 - self.memory) if mirror else 1.0
+        return {k: scale * (ratio * (k - 8) * LSB + self.gate_errors.get(k, 0.0) / self.signal_gain)
                 for k in CELLS}
 
 

@@ -85,3 +85,14 @@ def test_memory_adds_the_previous_sample():
     # the opposite sign reads 0.064, above the +50 mV transition
     swapped = model.Parameters(signal_gain=0.8, reference_gain=0.8, memory=-0.2)
     assert model.convert(samples, swapped).tolist() == [3, 9, 8]
+
+
+def test_mirror_transitions_carry_the_memory():
+    parameters = model.Parameters(signal_gain=0.8, reference_gain=0.8, memory=0.02)
+    assert parameters.transitions()[15] == pytest.approx(0.35)
+    assert parameters.transitions(mirror=True)[15] == pytest.approx(0.35 / 0.98)
+    assert parameters.transitions(mirror=True)[1] == pytest.approx(-0.35 / 0.98)
+    # an alternating input converts as the mirror levels say
+    below, above = 0.35 / 0.98 - 0.5e-3, 0.35 / 0.98 + 0.5e-3
+    assert list(model.convert([-below, below], parameters))[1] == 14
+    assert list(model.convert([-above, above], parameters))[1] == 15
