@@ -5,13 +5,13 @@
 import argparse
 import re
 import shutil
-import subprocess
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import frontend  # noqa: E402
 import ramp  # noqa: E402
+import runner  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 IMAGE = ROOT / "build" / "encoder" / "encoder_cosim.vvp"
@@ -21,7 +21,10 @@ LEAD = 4
 TRAIL = 4
 FULL_SCALE = 0.42
 VCMI = frontend.VCMI
-POWERS = ["power_mw", "power_clock_mw", "power_array_mw", "power_latch_mw"]
+SUPPLIES = {"clock": "vddck", "array": "vdda", "latch": "vddl"}
+PINS = {"vcm": "vcm", "vcmi": "vcmi", "refp": "vrep", "refn": "vren", "clk": "vck"}
+POWERS = (["power_mw"] + [f"power_{block}_mw" for block in SUPPLIES]
+          + [f"power_pin_{pin}_mw" for pin in PINS])
 
 
 def ramp_source(samples, sign):
@@ -33,10 +36,29 @@ def ramp_source(samples, sign):
     return f"pwl(0 {low:.5f} {start:.4e} {low:.5f} {stop:.4e} {high:.5f} {end:.4e} {high:.5f})"
 
 
+def power_measures(start, end):
+    """Average power of each supply, and of each DC pin as the current that its buffer
+    sources, which it draws from VDD."""
+    lines = []
+    for block, source in SUPPLIES.items():
+        lines.append(f"meas tran supply_{block} avg i({source}) from={start:.4e} to={end:.4e}")
+        lines.append(f"let power_{block}_mw = -supply_{block}*vdd*1e3")
+    for pin, source in PINS.items():
+        lines.append(f"let drawn_{pin} = -i({source})")
+        lines.append(f"let sourced_{pin} = (drawn_{pin} + abs(drawn_{pin}))/2")
+        lines.append(f"meas tran pin_{pin} avg sourced_{pin} from={start:.4e} to={end:.4e}")
+        lines.append(f"let power_pin_{pin}_mw = pin_{pin}*vdd*1e3")
+    return "\n".join(lines)
+
+
 def deck(samples, header, netlist):
     cycles = LEAD + samples + TRAIL
     end = FIRST_EDGE + cycles * PERIOD
     ramp_start = FIRST_EDGE + LEAD * PERIOD
+    currents = " ".join(f"i({source})" for source in list(SUPPLIES.values()) + list(PINS.values()))
+    measures = power_measures(ramp_start, end)
+    total = " + ".join(POWERS[1:])
+    prints = " ".join(POWERS)
     return f"""* flash4 whole converter on a {samples}-sample ramp
 .include {header}
 .include {netlist}
@@ -65,16 +87,11 @@ XWD3  d3 0 cparasitic c=5f
 
 .control
 option reltol=1e-3
-save v(clk) v(d0) v(d1) v(d2) v(d3) i(vddck) i(vdda) i(vddl)
+save v(clk) v(d0) v(d1) v(d2) v(d3) {currents}
 tran 10p {end:.4e} 0 50p
-meas tran clock_supply avg i(vddck) from={ramp_start:.4e} to={end:.4e}
-meas tran array_supply avg i(vdda) from={ramp_start:.4e} to={end:.4e}
-meas tran latch_supply avg i(vddl) from={ramp_start:.4e} to={end:.4e}
-let power_clock_mw = -clock_supply*vdd*1e3
-let power_array_mw = -array_supply*vdd*1e3
-let power_latch_mw = -latch_supply*vdd*1e3
-let power_mw = power_clock_mw + power_array_mw + power_latch_mw
-print power_mw power_clock_mw power_array_mw power_latch_mw
+{measures}
+let power_mw = {total}
+print {prints}
 linearize v(clk) v(d0) v(d1) v(d2) v(d3)
 set wr_singlescale
 set wr_vecnames
@@ -100,13 +117,10 @@ def main():
 
     folder.mkdir(parents=True, exist_ok=True)
     shutil.copy(IMAGE, folder / IMAGE.name)
-    (folder / "ramp.sp").write_text(deck(args.samples, header, netlist))
-    result = subprocess.run(["ngspice", "-b", "ramp.sp"], cwd=folder, capture_output=True,
-                            text=True, timeout=3600)
-    log = result.stdout + result.stderr
-    (folder / "ramp.log").write_text(log)
-    if result.returncode != 0 or "Error" in log or "Unable to open" in log:
-        print(f"converter.py: ngspice failed, see {folder / 'ramp.log'}", file=sys.stderr)
+    try:
+        log = runner.batch(deck(args.samples, header, netlist), folder, "ramp")
+    except runner.SpiceError as error:
+        print(f"converter.py: {error}", file=sys.stderr)
         return 1
     power = {}
     for name in POWERS:

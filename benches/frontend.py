@@ -23,8 +23,8 @@ SLACK = 1e-9               # rounding allowance on a bracket's width
 WARM_UP = 2                # cycles before the first probe
 HISTORY_SLACK = 10e-3      # a probe's previous sample lies this close to its mirror, 0.1 mV at 1 % memory
 PROBES = 12                # decisions of one comparator after the mid-codes
-NEAR = 5e-3                # decisions this close to an estimate refine it
-SURPRISES = 2              # wrong-side decisions before a comparator is bisected
+REACH = 30e-3              # decisions this close to a bracket place its probes
+TAU = 0.1e-9               # regeneration time constant until a closed comparator gives one
 CYCLES = 160               # cycles of a whole search
 READ_BEFORE_RESET = 0.05e-9
 GRID = np.arange(0.1e-9, 1.5e-9, 10e-12)
@@ -301,16 +301,60 @@ def coarse(run, vdd):
     return thresholds, len(codes) + 1
 
 
-def secant(first, second, fallback):
-    """Zero of the line through two (level, decision, imbalance) points, read at the
-    latest instant where both imbalances are below LIMIT and differ."""
-    (level1, _, wave1), (level2, _, wave2) = first, second
-    good = (np.abs(wave1) < LIMIT) & (np.abs(wave2) < LIMIT) & (wave1 != wave2)
-    if level1 == level2 or not good.any():
-        return fallback
-    index = np.nonzero(good)[0][-1]
-    zero = level1 - wave1[index] * (level2 - level1) / (wave2[index] - wave1[index])
-    return zero if np.isfinite(zero) else fallback
+def crossing_time(wave, decision):
+    """Grid time at which the imbalance first reaches LIMIT on the side of the decision,
+    interpolated; None if never."""
+    signed = np.sign(decision) * np.asarray(wave)
+    index = np.nonzero(signed >= LIMIT)[0]
+    if not decision or not len(index) or index[0] == 0:
+        return None
+    i = index[0]
+    before, after = signed[i - 1], signed[i]
+    return GRID[i - 1] + (LIMIT - before) / (after - before) * (GRID[i] - GRID[i - 1])
+
+
+def regeneration_estimate(points, low, high, tau):
+    """Threshold inside (low, high) that best explains the crossing times of the points
+    by regeneration, t = t0 - tau ln|v - T|; the midpoint where too few points crossed.
+
+    points are (level, decision, crossing time), and only those within REACH of the
+    bracket count, because far inputs saturate the first stage. Both sides share
+    t0, although the latch splits a little sooner after a decision of the same
+    sign, which only costs probes.
+    """
+    usable = [(level, time) for level, _, time in points
+              if time is not None and low - REACH <= level <= high + REACH]
+    if len(usable) < 2:
+        return (low + high) / 2
+    levels = np.array([level for level, _ in usable])
+    times = np.array([time for _, time in usable])
+    candidates = np.linspace(low, high, int(np.ceil((high - low) / 0.05e-3)) + 1)[1:-1]
+    if not len(candidates):
+        return (low + high) / 2
+    logs = np.log(np.maximum(np.abs(levels[None, :] - candidates[:, None]), 1e-6))
+    reduced = times[None, :] + tau * logs
+    residual = ((reduced - reduced.mean(axis=1, keepdims=True)) ** 2).sum(axis=1)
+    return float(candidates[np.argmin(residual)])
+
+
+def fit_tau(points, threshold):
+    """Slope of crossing time against -ln|v - T| over the points near a known threshold,
+    each side of it with its own intercept."""
+    centred_logs, centred_times = [], []
+    for positive in (False, True):
+        side = [(np.log(abs(level - threshold)), time) for level, decision, time in points
+                if time is not None and (decision > 0) == positive
+                and 0.3e-3 < abs(level - threshold) < REACH]
+        if len(side) >= 2:
+            logs = np.array([log for log, _ in side])
+            times = np.array([time for _, time in side])
+            centred_logs += list(logs - logs.mean())
+            centred_times += list(times - times.mean())
+    spread = float(np.sum(np.square(centred_logs))) if centred_logs else 0.0
+    if len(centred_logs) < 3 or spread < 0.5:
+        return None
+    slope = float(np.dot(centred_logs, centred_times)) / spread
+    return -slope if 0.01e-9 < -slope < 1e-9 else None
 
 
 def narrow(ends, cell, level, decision, imbalance):
@@ -360,13 +404,12 @@ class Search:
     threshold is bounded, and record() takes that cycle's decisions and
     imbalances. Two warm-up cycles start the circuit in its periodic state.
     The sixteen mid-codes then bracket each threshold, from the outside in,
-    with a filler before each new magnitude.
-    Each later probe is placed 0.5 mV beyond the false-position zero of its
-    bracket's end imbalances, on the side that closes the bracket if the
-    estimate holds; after SURPRISES wrong-side decisions a comparator is
-    bisected. The imbalances only place probes, decisions alone move the
-    ends, and a threshold is reported as the edge of its 1 mV window farther
-    from ideal.
+    with a filler before each new magnitude. Each later probe is placed from
+    the time at which the comparator's outputs split in the cycles so far
+    (see plan), with a bisection wherever two probes have not halved the
+    bracket. The crossing times only place probes, decisions
+    alone move the ends, and a threshold is reported as the edge of its 1 mV
+    window farther from ideal.
 
     Every probe follows its mirror sample (within HISTORY_SLACK), as each
     sample of a full-scale sine near Nyquist does, so the thresholds carry the
@@ -389,6 +432,10 @@ class Search:
         self.surprises = {k: 0 for k in CELLS}
         self.target = None
         self.points = {k: [] for k in CELLS}
+        self.tau = TAU
+        self.taus = []
+        self.probed = {k: [] for k in CELLS}
+        self.widths = {k: [] for k in CELLS}
         self.fillers = 0
 
     @property
@@ -396,30 +443,46 @@ class Search:
         return len(self.levels)
 
     def plan(self, k):
-        """Next probe of comparator k and the decision it is expected to give (0: none).
+        """Next probe of comparator k, never a level it was probed at before, which
+        can only have been undecided there."""
+        level, expected = self.proposal(k)
+        if any(abs(level - probed) < SLACK for probed in self.probed[k]):
+            low, high = self.ends[k]["low"][0], self.ends[k]["high"][0]
+            level, expected = low + (high - low) / 3, 0
+        return level, expected
 
-        The first estimate is the false-position zero of the bracket's ends. A
-        lone decision near it is followed by one WINDOW toward the threshold,
-        and two near ones give a secant through their imbalances, which the
-        next probe straddles by FINAL.
+    def proposal(self, k):
+        """Probe of comparator k and the decision it is expected to give (0: none).
+
+        The estimate is the threshold that best explains the crossing times of
+        the comparator's decisions so far by regeneration. Within WINDOW of a
+        bracket end the probe closes the window on that end; elsewhere it lies
+        FINAL beyond the estimate, on the side nearer its end. Where two probes
+        have not halved the bracket, the next one bisects it.
         """
         ends = self.ends[k]
         low, high = ends["low"][0], ends["high"][0]
-        if high - low <= 2 * WINDOW + SLACK or self.surprises[k] >= SURPRISES:
+        widths = self.widths[k]
+        slow = len(widths) >= 2 and high - low > widths[-2] / 2
+        if high - low <= 2 * WINDOW + SLACK or slow:
             return (low + high) / 2, 0
-        estimate = interpolate_waves(low, high, ends["low"][1], ends["high"][1])
-        near = sorted((point for point in self.points[k] if abs(point[0] - estimate) <= NEAR),
-                      key=lambda point: abs(point[0] - estimate))
-        if len(near) == 1:
-            level, decision, _ = near[0]
-            step = level - decision * WINDOW
-            return min(max(step, low + FINAL / 2), high - FINAL / 2), 0
-        if len(near) >= 2:
-            estimate = secant(near[0], near[1], estimate)
-        estimate = min(max(estimate, low + FINAL), high - FINAL)
+        estimate = regeneration_estimate(self.points[k], low, high, self.tau)
+        if estimate - low < WINDOW:
+            return low + WINDOW, 1
+        if high - estimate < WINDOW:
+            return high - WINDOW, -1
         if estimate - low > high - estimate:
             return estimate - FINAL, -1
         return estimate + FINAL, 1
+
+    def learn_tau(self, k):
+        """Regeneration time constant of a closed comparator, from its crossing times."""
+        ends = self.ends[k]
+        centre = (ends["low"][0] + ends["high"][0]) / 2
+        fitted = fit_tau(self.points[k], centre)
+        if fitted is not None:
+            self.taus.append(fitted)
+            self.tau = float(np.median(self.taus))
 
     def next_level(self):
         cycle = len(self.levels)
@@ -470,13 +533,19 @@ class Search:
             return
         if self.target is not None:
             k, expected = self.target
+            self.probed[k].append(level)
+            self.widths[k].append(width(self.ends[k]))
             if decisions[k] == 0 or (expected and np.sign(decisions[k]) != expected):
                 self.surprises[k] += 1
         if is_mirror_history(previous, level):
             for k in CELLS:
+                was_open = not is_closed(self.ends[k])
                 narrow(self.ends[k], k, level, decisions[k], imbalances[k])
                 if decisions[k]:
-                    self.points[k].append((level, decisions[k], imbalances[k]))
+                    self.points[k].append((level, decisions[k],
+                                           crossing_time(imbalances[k], decisions[k])))
+                if was_open and is_closed(self.ends[k]):
+                    self.learn_tau(k)
 
     def bracket_all(self):
         levels = [level for level, _, _ in self.readings]
@@ -484,7 +553,7 @@ class Search:
             low, high = bracket(levels, [decisions[k] for _, decisions, _ in self.readings])
             self.ends[k] = {"low": [levels[low], self.readings[low][2][k]],
                             "high": [levels[high], self.readings[high][2][k]]}
-            self.points[k] = [(level, decisions[k], imbalances[k])
+            self.points[k] = [(level, decisions[k], crossing_time(imbalances[k], decisions[k]))
                               for level, decisions, imbalances in self.readings if decisions[k]]
 
     def thresholds(self):

@@ -32,7 +32,7 @@ def batch(text, folder, name):
                             text=True, timeout=TIMEOUT)
     log = result.stdout + result.stderr
     (folder / f"{name}.log").write_text(log)
-    if result.returncode != 0 or "Error" in log:
+    if result.returncode != 0 or "Error" in log or "Unable to open" in log:
         raise SpiceError(f"ngspice failed on {folder / name}.sp")
     return log
 

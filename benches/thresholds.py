@@ -21,7 +21,7 @@ def main():
         print(f"error_{k:02d}_mv = {(thresholds[k] - frontend.ideal(k)) * 1e3:.4f}")
     print(f"cycles = {state.cycles}")
     print(f"fillers = {state.fillers}")
-    print(f"bisected = {sum(1 for k in frontend.CELLS if state.surprises[k] >= frontend.SURPRISES)}")
+    print(f"surprises = {sum(state.surprises.values())}")
     print(f"late_moves = {late}")
     return 0
 

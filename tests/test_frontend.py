@@ -29,20 +29,19 @@ def ideal_thresholds(errors=None):
     return {k: frontend.ideal(k) + errors.get(k, 0.0) for k in frontend.CELLS}
 
 
-def synthetic(thresholds, gain=20.0, swing=0.5, memory=0.0, inverted=False, latch=None,
-              dead=None, moves=None):
-    """One cycle of an ideal front end a call: cycle(level) -> (decisions, imbalances).
+def synthetic(thresholds, tau=0.15e-9, one_mv=1.2e-9, swing=1.0, memory=0.0,
+              inverted=False, latch=None, dead=None, moves=None):
+    """One cycle of a regenerating front end a call: cycle(level) -> (decisions, imbalances).
 
     The held signal keeps a share memory of the step from the previous sample,
-    v + memory * (previous - v). The imbalance grows as gain*(held-T) over the
-    reading grid and saturates at the swing. latch[k] is a hidden latch
-    offset: the imbalance crosses zero at T-latch[k], while the decision is the
-    sign of held-T. Within dead[k] of its threshold a comparator never
-    resolves. moves[n][k] shifts comparator k in cycle n alone. cycle.levels
-    keeps every level, warm-up first.
+    v + memory * (previous - v). Each imbalance grows as exp(t / tau) from the
+    input beyond threshold and reaches LIMIT at one_mv for 1 mV, saturating at
+    the swing. latch[k] is a hidden latch offset: the imbalance grows from
+    held-T+latch[k], while the decision is the sign of held-T. Within dead[k]
+    of its threshold a comparator never resolves. moves[n][k] shifts comparator
+    k in cycle n alone. cycle.levels keeps every level, warm-up first.
     """
     latch, dead, moves = latch or {}, dead or {}, moves or {}
-    ramp = np.minimum(frontend.GRID / 1e-9, 1.0)
 
     def cycle(level):
         previous = cycle.levels[-1] if cycle.levels else level
@@ -51,13 +50,15 @@ def synthetic(thresholds, gain=20.0, swing=0.5, memory=0.0, inverted=False, latc
         imbalances = np.zeros((16, len(frontend.GRID)))
         for k in frontend.CELLS:
             threshold = thresholds[k] + moves.get(len(cycle.levels), {}).get(k, 0.0)
-            split = swing * np.tanh(gain * (held - threshold + latch.get(k, 0.0)) / swing)
+            seen = held - threshold + latch.get(k, 0.0)
+            growth = frontend.LIMIT * abs(seen) / 1e-3 * np.exp((frontend.GRID - one_mv) / tau)
+            split = np.sign(seen) * np.minimum(growth, swing)
             decision = np.sign(held - threshold)
             if abs(held - threshold) < dead.get(k, 0.0):
-                split, decision = 0.0, 0.0
+                split, decision = 0.0 * split, 0.0
             sign = -1 if inverted else 1
             decisions[k] = sign * decision
-            imbalances[k] = sign * split * ramp
+            imbalances[k] = sign * split
         cycle.levels.append(level)
         return decisions, imbalances
 
@@ -97,7 +98,7 @@ def test_search_finds_known_thresholds(case):
 def test_cycle_count_of_an_ideal_front_end():
     # two warm-ups, sixteen mid-codes with seven fillers between magnitudes,
     # then two probes a threshold and a filler before each mirror pair
-    cycle = synthetic(ideal_thresholds(), gain=4.0)
+    cycle = synthetic(ideal_thresholds())
     state = frontend.search(cycle)
     assert_bounded(state, ideal_thresholds(), cycle)
     assert state.kinds.count("probe") == 30
@@ -137,7 +138,7 @@ def test_hidden_latch_offset_is_bounded_by_decisions():
     errors = {3: 7.3e-3, 6: -12.6e-3, 8: 0.2e-3, 10: 4.1e-3, 12: -0.3e-3, 14: -5.5e-3}
     latch = {3: 2.4e-3, 6: -2.2e-3, 10: -3.6e-3, 12: 1.6e-3, 14: 4.5e-3}
     thresholds = ideal_thresholds(errors)
-    cycle = synthetic(thresholds, gain=4.0, latch=latch)
+    cycle = synthetic(thresholds, latch=latch)
     state = frontend.search(cycle)
     assert_bounded(state, thresholds, cycle)
     error = {k: (state.thresholds()[k] - frontend.ideal(k)) * 1e3 for k in frontend.CELLS}
@@ -149,9 +150,9 @@ def test_hidden_latch_offset_is_bounded_by_decisions():
 
 
 def test_wrong_estimates_fall_back_to_bisection():
-    # a 4 mV saturation leaves the imbalances useless near threshold 4
+    # imbalances that never reach LIMIT leave no crossing times to estimate from
     thresholds = ideal_thresholds({4: 0.011})
-    cycle = synthetic(thresholds, gain=2.0, swing=0.004)
+    cycle = synthetic(thresholds, swing=0.004)
     state = frontend.search(cycle)
     assert_bounded(state, thresholds, cycle)
     assert 11e-3 <= state.thresholds()[4] - frontend.ideal(4) <= 12e-3
@@ -222,6 +223,49 @@ def test_interpolation_picks_the_zero_in_either_order():
     assert frontend.interpolate(0.0, 0.01, -1.0, 3.0) == pytest.approx(0.0025)
     assert frontend.interpolate(0.0, 0.01, -3.0, 1.0) == pytest.approx(0.0075)
 
+
+
+def test_crossing_time_is_interpolated_and_none_when_never_reached():
+    wave = np.where(frontend.GRID < 0.8e-9, 0.0, (frontend.GRID - 0.8e-9) / 1e-9)
+    assert frontend.crossing_time(wave, 1) == pytest.approx(0.8e-9 + frontend.LIMIT * 1e-9)
+    assert frontend.crossing_time(-wave, -1) == pytest.approx(0.8e-9 + frontend.LIMIT * 1e-9)
+    assert frontend.crossing_time(0.5 * frontend.LIMIT + 0 * wave, 1) is None
+    # an early swing against the decision is not its crossing
+    bump = np.where(frontend.GRID < 0.3e-9, -2 * frontend.LIMIT, 0.0)
+    assert frontend.crossing_time(bump + wave, 1) == pytest.approx(0.8e-9 + frontend.LIMIT * 1e-9)
+    assert frontend.crossing_time(wave, 0) is None
+
+
+def regeneration_points(threshold, levels, tau=0.15e-9, start=0.5e-9):
+    return [(level, np.sign(level - threshold), start - tau * np.log(abs(level - threshold)))
+            for level in levels]
+
+
+def test_regeneration_estimate_finds_a_known_threshold():
+    # two points 25 mV either side of a threshold 3.2 mV above the middle, and
+    # the right time constant, give the threshold back to the candidate step
+    points = regeneration_points(0.0532, [0.025, 0.075])
+    found = frontend.regeneration_estimate(points, 0.025, 0.075, 0.15e-9)
+    assert found == pytest.approx(0.0532, abs=0.06e-3)
+    # the mirror case lands on the other side of the middle
+    points = regeneration_points(0.0468, [0.025, 0.075])
+    found = frontend.regeneration_estimate(points, 0.025, 0.075, 0.15e-9)
+    assert found == pytest.approx(0.0468, abs=0.06e-3)
+
+
+def test_regeneration_estimate_without_crossings_is_the_midpoint():
+    points = [(0.025, -1.0, None), (0.075, 1.0, None)]
+    assert frontend.regeneration_estimate(points, 0.025, 0.075, 0.15e-9) == pytest.approx(0.05)
+
+
+def test_fit_tau_known_answer():
+    points = regeneration_points(0.1, [0.095, 0.098, 0.099, 0.1012, 0.104, 0.11], tau=0.12e-9)
+    assert frontend.fit_tau(points, 0.1) == pytest.approx(0.12e-9, rel=1e-6)
+    # a later start on one side leaves the slope alone
+    shifted = [(level, decision, time + (0.1e-9 if decision > 0 else 0.0))
+               for level, decision, time in points]
+    assert frontend.fit_tau(shifted, 0.1) == pytest.approx(0.12e-9, rel=1e-6)
+    assert frontend.fit_tau(points[:2], 0.1) is None
 
 
 def cycle_points(decisions, rise=1.9e-9, fall=3.9e-9, end=4.5e-9, split_at=2.5e-9):
@@ -310,11 +354,11 @@ def bench_output(monkeypatch, capsys, tmp_path, cycle):
 
 def test_bench_prints_errors_and_cycles(monkeypatch, capsys, tmp_path):
     thresholds = ideal_thresholds({5: 6.2e-3, 11: -6.2e-3, 4: 0.011})
-    cycle = synthetic(thresholds, gain=4.0)
+    cycle = synthetic(thresholds)
     code, figures = bench_output(monkeypatch, capsys, tmp_path, cycle)
     assert code == 0
     assert list(figures) == [f"error_{k:02d}_mv" for k in frontend.CELLS] + [
-        "cycles", "fillers", "bisected", "late_moves"]
+        "cycles", "fillers", "surprises", "late_moves"]
     assert int(figures["cycles"]) == len(cycle.levels)
     assert 6.2 <= float(figures["error_05_mv"]) <= 7.2
     assert -7.2 <= float(figures["error_11_mv"]) <= -6.2
