@@ -7,9 +7,10 @@
 * below VDD through sense sources) and its differential drain current noise is
 * referred to the input. A transient of the whole cell measures the
 * integration time T, clock to a 0.6 V drop of DL and DR, where the release
-* devices hand DL and DR over to the second stage. The input spectrum is
-* weighted by sinc^2(pi f T), the response of an integrate-and-dump window.
-* The second stage is left out. Under 1 s of CPU.
+* devices hand DL and DR over to the second stage. T is taken in the third
+* cycle, after two warm-up cycles, so the tail starts where reset leaves it.
+* The input spectrum is weighted by sinc^2(pi f T), the response of an
+* integrate-and-dump window. The second stage is left out. About 3 s of CPU.
 
 .param vcm=0.9 vref=0.35 drop=0.6
 .csparam vdd={vdd}
@@ -44,9 +45,9 @@ HOUR  mid   0     VDR   -1
 option method=gear reltol=1e-4
 let half = vdd/2
 let level = vdd - drop
-tran 5p 2n
+tran 5p 12n
 let common = (v(xtr.dl) + v(xtr.dr))/2
-meas tran integration trig v(clk) val=$&half rise=1 targ common val=$&level fall=1
+meas tran integration trig v(clk) val=$&half rise=3 targ common val=$&level fall=3
 noise v(out) vin dec 20 1e5 1e11
 setplot noise1
 let integration = tran1.integration

@@ -2,10 +2,13 @@
 * ============================================================================
 * offset.sp                   comparator 15 threshold by bisection
 * ============================================================================
-* Two searches of 13 one-cycle runs, one from each stored state of the latch,
-* about 7 s of CPU at tt. Each step reads the sign of OUTN-OUTP at the end of
-* the evaluation. vos_mv is the mean of both searches and hysteresis_mv their
-* difference, which the output inverters keep below 0.01 mV.
+* Two searches of 13 steps, one from each stored state of the SR latch. Each
+* step runs two warm-up cycles and a measured one at the same input, so the
+* tail and the drains start the measured cycle where the last reset left them,
+* and reads the sign of OUTN-OUTP at the end of the third evaluation. Inside
+* the hysteresis band the warm-up decisions keep the stored state, so the two
+* searches still end on the two edges of the band. vos_mv is their mean and
+* hysteresis_mv their difference. About 19 s of CPU a sample at tt and at ss.
 
 .param vcm=0.9 vref=0.35 vin=0.35 stored=0
 .csparam vdd={vdd}
@@ -50,9 +53,9 @@ repeat 2
     let negative = 0.9 - (0.35 + middle)/2
     alter vsp dc = $&positive
     alter vsn dc = $&negative
-    tran 10p 3.4n
+    tran 10p 13.4n
     let difference = v(outn) - v(outp)
-    meas tran imbalance find difference at=3.35n
+    meas tran imbalance find difference at=13.35n
     if imbalance > 0
       let high = middle
     else
