@@ -26,18 +26,19 @@ XNCK  CLKB CLK  VSS  VSS  sg13_lv_nmos w=1u   l=0.13u       $ fanout 8 into the 
 XPCK  CLKB CLK  VDD  VDD  sg13_lv_pmos w=2u   l=0.13u
 
 * latch tail
-XPT   LT   CLKB VDD  VDD  sg13_lv_pmos w=24u  l=0.13u ng=8  $ LT stays near VDD, a weaker tail raises the offset
+XPT   LT   CLKB VDD  VDD  sg13_lv_pmos w=24u  l=0.13u ng=8  $ LT stays near VDD, 12u left 11 ps of the decision row
 
 * release devices
-* The first stage gains only about 1.2 at its best, so this pair's mismatch
-* appears almost in full at the input. 7.2 um^2 holds it near 2 mV, and
-* W/L = 20 lets XL and XR go only as DL and DR pass about 0.5 V.
+* The first stage gains about 1.1 at its best and less by the time these
+* devices let go, so a shift of their Vt appears 1.4 times at the input
+* (ss). W/L = 20 lets XL and XR go only as DL and DR pass about 0.5 V; both
+* 5 and 40 raised that factor.
 XNDL  XL   DL   VSS  VSS  sg13_lv_nmos w=12u  l=0.6u  ng=4
 XNDR  XR   DR   VSS  VSS  sg13_lv_nmos w=12u  l=0.6u  ng=4
 
 * cross-coupled inverters
 * The pMOS pair races the release devices and carries the larger area.
-XNL   XL   XR   VSS  VSS  sg13_lv_nmos w=1u   l=0.3u        $ acts after release, 0.06 mV/mV at the input
+XNL   XL   XR   VSS  VSS  sg13_lv_nmos w=1u   l=0.3u        $ acts after release, 0.003 mV/mV at the input
 XNR   XR   XL   VSS  VSS  sg13_lv_nmos w=1u   l=0.3u
 XPL   XL   XR   LT   VDD  sg13_lv_pmos w=6u   l=0.4u  ng=2  $ 2.4 um^2 for 2 mV, 0.9 mV/mV at the input
 XPR   XR   XL   LT   VDD  sg13_lv_pmos w=6u   l=0.4u  ng=2
@@ -65,8 +66,16 @@ XWON  OUTN VSS  cparasitic c=2f
 .subckt comparator_input CLK SP SN GL1 GL2 GL3 GL4 GL5 GL6 GL7 GR1 GR2 GR3 GR4 GR5 GR6 GR7
 + DL DR VSS
 
-* tail switch
-XMT   TAIL CLK  VSS  VSS  sg13_lv_nmos w=4u   l=0.13u ng=2
+* tail switch and drain clamp
+* The tail current flows through a series pair gated by DL and DR, so the
+* discharge stops once either drain nears Vt and the drains no longer swing
+* to VSS. The pair is repeated in the opposite order so that DL and DR see
+* the same stack; a single stack gave 8 to 13 mV of systematic offset.
+XKL1  TAIL DL   KA   VSS  sg13_lv_nmos w=16u  l=0.13u ng=8  $ adds 0.13 and 0.22 ns at ss 0 and 85 C
+XKR1  KA   DR   KB   VSS  sg13_lv_nmos w=16u  l=0.13u ng=8
+XKR2  TAIL DR   KC   VSS  sg13_lv_nmos w=16u  l=0.13u ng=8
+XKL2  KC   DL   KB   VSS  sg13_lv_nmos w=16u  l=0.13u ng=8
+XMT   KB   CLK  VSS  VSS  sg13_lv_nmos w=4u   l=0.13u ng=2
 
 * signal units, left
 * 2 um^2 each for 2.8 mV of Vt sigma a unit; long and narrow for low Cgd
@@ -107,4 +116,7 @@ XRR7  DR   GR7  TAIL VSS  sg13_lv_nmos w=1u   l=2u
 
 * estimated wiring
 XWT   TAIL VSS  cparasitic c=2f
+XWKA  KA   VSS  cparasitic c=1f
+XWKB  KB   VSS  cparasitic c=1f
+XWKC  KC   VSS  cparasitic c=1f
 .ends comparator_input
