@@ -231,3 +231,257 @@ fully every cycle and carry the release gates (762 fJ through the precharge
 devices), and the latch tail conducts against the release devices until DL
 and DR fall (404 fJ). At 200 MS/s the array alone draws about 3.6 mW, above
 the 3 mW of the power row for the whole converter. Open.
+
+14. One-cycle benches started from the operating point
+------------------------------------------------------
+
+The offset and decision benches ran every bisection step as a fresh
+transient, so each measured cycle began at the operating point. There the
+floating tail of the input stage sits near the highest gate, a state the
+converter never has. Each step now runs two warm-up cycles and the measured
+one at the same input. At the start of the third evaluation the tail of
+comparator 15 sits at 0.76 V at tt, 0.70 V at ss and 0.81 V at ff. The
+figures of the first cut moved as follows (schematic, 24 samples for the
+offset):
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - operating point
+     - periodic state
+     - run
+   * - offset sigma, tt
+     - 5.38 mV
+     - 5.22 mV
+     - offset bench
+   * - offset sigma, ss
+     - 5.37 mV
+     - 5.18 mV
+     - offset bench
+   * - offset sigma, ff
+     - 5.91 mV
+     - 5.72 mV
+     - offset bench
+   * - decision time, ss 0 C and 85 C
+     - 1.22 and 1.36 ns
+     - 1.19 and 1.32 ns
+     - decision bench
+
+The decks now take about 19 s of CPU a sample (offset) and 11 minutes at
+each temperature (decision), three times as much as before.
+
+15. Gain of the first stage
+---------------------------
+
+Comparator 15 was measured alone without mismatch, with its gates driven as
+in the offset bench, in the third cycle at its threshold (exploration). The
+differential gain G to DL-DR was taken from two runs 2 mV apart. The units'
+own Vt and gm/ID were read from the model, with gm/ID weighted by current
+over the 28 units, and the drain drop that saturation allows is the drop at
+which the units with the highest gate (SP and the RP units, 1.075 V) reach
+Vds = Vdsat.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - ss
+     - ff
+   * - Vt of the units at the tail's bias
+     - 0.248 V
+     - 0.314 V
+     - 0.162 V
+   * - weighted gm/ID at a drop of 0.33 V
+     - 3.33
+     - 3.84
+     - 2.90
+   * - drop that saturation allows
+     - 0.53 V
+     - 0.45 V
+     - 0.58 V
+   * - G at a drop of 0.33 V
+     - 0.94
+     - 1.02
+     - 0.88
+   * - largest G, at the saturation edge
+     - 1.11
+     - 1.10
+     - 1.06
+   * - peak of DL over VDD
+     - +0.19 V
+     - +0.12 V
+     - +0.25 V
+
+The estimate G = (gm/ID) x (drop) / 2 gives 0.86 at ss, a little below the
+1.10 measured, because the current shifts towards the signal units while the
+highest gates enter triode. Beyond the saturation edge G falls again. The
+stage therefore gains about 1.1 at most at every corner, and a lower
+overdrive buys little: a tail switch of 2, 1 and 0.6 um instead of 4 um
+raised gm/ID at ss to 4.5, 5.5 and 6.5 but the largest G only to 1.18, 1.28
+and 1.43, and the drop of 0.4 V took 0.56, 0.90 and 1.34 ns instead of
+0.40 ns.
+
+With the mismatch of everything but the 28 units switched off (the kit's
+mm_ok=0 on each other device), the offset sigma at ss is 3.20 mV over the 24
+samples of the offset bench (exploration), against 5.18 mV with all
+mismatch. The second stage therefore adds 4.07 mV at the input. The 4 mV row
+leaves sqrt(4.0^2 - 3.20^2) = 2.40 mV for it, so with today's latch the gain
+ahead of the latch must be 1.10 x 4.07 / 2.40 = 1.86 at ss, and more with any
+margin for a 24-sample estimate. A 10 mV shift of one gate moves the
+threshold by 14.4 mV for a release device, 8.9 mV for a device of the pMOS
+pair and 0.03 mV for a device of the nMOS pair (ss, the cell of item 17). The
+release devices, which let go while DL and DR are already in the triode
+region of the units where G has fallen to about 0.7, carry most of the
+second stage's share.
+
+16. Attempts on offset and energy after the periodic benches
+------------------------------------------------------------
+
+Each attempt was screened on comparator 15 alone (exploration, ss, no
+mismatch, decision 5 mV beyond the threshold in the third cycle, energy of
+that cycle from VDD) and, where promising, on 24 samples of the offset bench.
+The first cut gave 1.13 ns at 0 C, 1.26 ns at 85 C and 871 fJ in that
+screen.
+
+.. list-table::
+   :header-rows: 1
+
+   * - attempt
+     - change
+     - result
+     - run
+   * - 1
+     - pMOS integrator on DL and DR (8u/0.5u) ahead of a latch of the
+       opposite polarity, tail gated by its outputs
+     - decisions inverted at the nominal point: the release gates couple
+       the rising integrator outputs onto the latch nodes more strongly than
+       the integrated difference
+     - exploration
+   * - 2
+     - as 1, latch tail on the clock
+     - every sample at the end of the +-50 mV bracket, the latch decides on
+       its own mismatch before the integrator acts
+     - exploration, 24 samples
+   * - 3
+     - pMOS integrator alone (8u/1u and 4u/1u, 20 to 60 fF load)
+     - gain to its outputs of 1.0 to 1.3 only, because the pMOS conducts
+       only once DL and DR pass VDD - Vtp (in magnitude), where their difference has begun
+       to collapse; not pursued
+     - exploration
+   * - 4
+     - lower overdrive, tail switch 2u and 1.5u instead of 4u
+     - 4.73 and 4.66 mV at ss; 1.26 and 1.38 ns at 0 C, 953 and 997 fJ
+     - exploration, 24 samples
+   * - 5
+     - latch tail gated by DL and DR instead of the clock
+     - 724 fJ but 1.50 ns at 0 C and 5.64 mV at ss
+     - exploration, 24 samples
+   * - 6
+     - tail current through a series pair gated by DL and DR, one stack
+     - 8 to 13 mV of systematic offset from the stacking order
+     - exploration
+   * - 7
+     - as 6, the pair repeated in the opposite order (16u each)
+     - 4.72 mV at ss, 1.25 and 1.48 ns, 707 fJ, DL peak 1.09 V
+     - exploration, 24 samples
+   * - 8
+     - release devices 6u/1.2u or 24u/0.6u or 16u/0.8u on attempt 7
+     - release share 1.91 instead of 1.44 mV/mV; 2.35 ns; 1.64 ns at 0 C
+     - exploration
+   * - 9
+     - attempt 7 with a latch tail of 12u
+     - 4.74 mV at ss, 5.77 mV at ff, 1.36 and 1.59 ns (decision bench),
+       976 fJ at tt (energy bench)
+     - offset, decision, energy benches
+   * - 10
+     - attempt 7 with a tail switch of 8u
+     - 1.35 ns at 85 C but 5.32 mV at ss
+     - exploration, 24 samples
+
+Attempt 7 is the cell now in the tree, because attempt 9 left only 11 ps of
+the decision row. Item 17 has its figures. The offset row stays open after
+these attempts, most of them ahead of the latch. The clamp of attempt 7 lowers
+the overdrive of the units, which gives the offset at ss most of its gain, and
+it ends the discharge of DL and DR near Vt, which saves energy and removes the
+drain overshoot of item 4. It does nothing at ff. Reaching 4 mV needs a gain
+ahead of the latch of about 1.9 at ss, and a stage that holds the difference
+of DL and DR at its peak long enough to amplify it has not been found. The
+energy row stays open too, since the tail recharge through the 28 units (about
+340 fJ) alone nearly fills the 400 fJ aimed at.
+
+17. Cell with the drain clamp
+-----------------------------
+
+Attempt 7 of item 16 is the cell in the tree. Its figures against the first
+cut, both measured with the periodic benches of item 14, are given below.
+Compression is the threshold error of standalone cells with M = 3, 4 and 5
+on driven gates, the common-mode shift is the threshold shift of comparator
+15 when its signal gates move 2.4 mV against the reference gates, and the
+kick is the largest dip of SP (50 ohm, 525 fF) during an evaluation at the
+threshold of comparator 15 (exploration for these three and the peak).
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - corner
+     - first cut
+     - clamp
+     - run
+   * - offset sigma, 24 samples
+     - tt / ss / ff
+     - 5.22 / 5.18 / 5.72 mV
+     - 5.07 / 4.71 / 5.73 mV
+     - offset bench
+   * - decision time
+     - ss 0 C / 85 C
+     - 1.19 / 1.32 ns
+     - 1.32 / 1.54 ns
+     - decision bench
+   * - energy per comparison
+     - tt
+     - 1186 fJ
+     - 1029 fJ
+     - energy bench
+   * - compression, M = 3 / 4 / 5
+     - ss
+     - 5.1 / 4.7 / 3.7 mV
+     - 6.1 / 6.0 / 4.9 mV
+     - exploration
+   * - compression, M = 3 / 4 / 5
+     - ff
+     - 3.4 / 3.4 / 2.7 mV
+     - 3.3 / 3.6 / 3.1 mV
+     - exploration
+   * - common-mode shift, M = 7
+     - ss / ff
+     - -2.8 / -1.6 mV
+     - -2.9 / -1.8 mV
+     - exploration
+   * - kick on SP
+     - ss / ff
+     - -18.7 / -32.4 mV
+     - -14.3 / -23.0 mV
+     - exploration
+   * - peak of DL and DR
+     - ss / ff
+     - 1.20 / 1.57 V
+     - 1.09 / 1.33 V
+     - exploration
+   * - input noise, an estimate from .noise
+     - tt
+     - 0.34 mV
+     - 0.50 mV
+     - noise bench
+
+DL and DR now stop near 0.42 V at ss and 0.32 V at ff, where the lower
+drain turns the series pair off, and the tail rests there instead of at VSS,
+so less charge returns through the units at reset. After the stop the two
+drains equalize through the units, which is harmless because the latch has
+decided by then. The clamp keeps every row that the first cut met, gains
+0.5 mV of offset at ss and nothing at ff, saves 13 % of the energy, a quarter
+of the kick and nearly all of the drain overshoot, and costs about 1 mV of
+compression at ss and 0.22 ns of the decision row's margin. The thresholds
+bench was not rerun with it.
