@@ -24,6 +24,7 @@ WARM_UP = 2                # cycles before the first probe
 HISTORY_SLACK = 10e-3      # a probe's previous sample lies this close to its mirror, 0.1 mV at 1 % memory
 PROBES = 12                # decisions of one comparator after the mid-codes
 REACH = 30e-3              # decisions this close to a bracket place its probes
+BEYOND = 0.1               # assumed end beyond the outermost mid-code, never reported
 TAU = 0.1e-9               # regeneration time constant until a closed comparator gives one
 CYCLES = 160               # cycles of a whole search
 READ_BEFORE_RESET = 0.05e-9
@@ -261,14 +262,24 @@ def common_reading(low, high, limit):
 # ----------------------------------------------------------------------------
 # Estimation
 # ----------------------------------------------------------------------------
-def bracket(levels, decisions):
-    """Index pair (low, high) of adjacent levels where one comparator turns positive."""
+def bracket(levels, decisions, open_ends=False):
+    """Index pair (low, high) of adjacent levels where one comparator turns positive.
+
+    With open_ends, a comparator that decides alike at every level gets None on
+    the side where no decision bounds it.
+    """
     order = np.argsort(levels)
     signs = np.asarray(decisions)[order]
     changes = [i for i in range(len(signs) - 1) if signs[i] < 0 < signs[i + 1]]
     falls = [i for i in range(len(signs) - 1) if signs[i] > 0 > signs[i + 1]]
+    if open_ends and not falls and (signs < 0).all():
+        return order[-1], None
+    if open_ends and not falls and (signs > 0).all():
+        return None, order[0]
     if len(changes) != 1 or falls:
-        raise SearchError("threshold not bracketed by the probes")
+        raise SearchError("threshold not bracketed by the probes: decisions "
+                          + " ".join(f"{level * 1e3:+.0f}:{sign:+.0f}"
+                                     for level, sign in zip(np.asarray(levels)[order], signs)))
     return order[changes[0]], order[changes[0] + 1]
 
 
@@ -385,8 +396,9 @@ def width(ends):
 
 
 def is_closed(ends):
-    """True once the decisions bound the threshold to WINDOW, up to rounding."""
-    return width(ends) <= WINDOW + SLACK
+    """True once real decisions bound the threshold to WINDOW, up to rounding."""
+    return width(ends) <= WINDOW + SLACK and ends["low"][1] is not None \
+        and ends["high"][1] is not None
 
 
 def farther_edge(low, high, target):
@@ -548,11 +560,20 @@ class Search:
                     self.learn_tau(k)
 
     def bracket_all(self):
+        """Bracket every threshold by the mid-codes; one beyond the outermost code gets
+        an assumed end BEYOND further out, which only a real decision may close."""
         levels = [level for level, _, _ in self.readings]
         for k in CELLS:
-            low, high = bracket(levels, [decisions[k] for _, decisions, _ in self.readings])
-            self.ends[k] = {"low": [levels[low], self.readings[low][2][k]],
-                            "high": [levels[high], self.readings[high][2][k]]}
+            try:
+                low, high = bracket(levels, [decisions[k] for _, decisions, _ in self.readings],
+                                    open_ends=True)
+            except SearchError as error:
+                raise SearchError(f"comparator {k}: {error}") from None
+            self.ends[k] = {
+                "low": [levels[low], self.readings[low][2][k]] if low is not None
+                else [min(levels) - BEYOND, None],
+                "high": [levels[high], self.readings[high][2][k]] if high is not None
+                else [max(levels) + BEYOND, None]}
             self.points[k] = [(level, decisions[k], crossing_time(imbalances[k], decisions[k]))
                               for level, decisions, imbalances in self.readings if decisions[k]]
 

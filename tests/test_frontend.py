@@ -163,11 +163,31 @@ def test_search_rejects_an_inverted_output():
         frontend.search(synthetic(ideal_thresholds(), inverted=True))
 
 
-def test_threshold_beyond_the_probes_fails():
+def test_threshold_beyond_the_outer_mid_code_is_found():
+    # 392 mV lies beyond the mid-code at 375 mV, and real decisions close it
+    thresholds = ideal_thresholds({15: 0.042, 1: -0.031})
+    cycle = synthetic(thresholds)
+    state = frontend.search(cycle)
+    assert_bounded(state, thresholds, cycle)
+    assert 42.0 <= (state.thresholds()[15] - frontend.ideal(15)) * 1e3 <= 43.0
+    assert -32.0 <= (state.thresholds()[1] - frontend.ideal(1)) * 1e3 <= -31.0
+
+
+def test_threshold_beyond_the_assumed_end_fails():
     thresholds = ideal_thresholds()
-    thresholds[15] = 0.40
-    with pytest.raises(frontend.SearchError):
+    thresholds[15] = 0.49
+    with pytest.raises(frontend.SearchError, match="comparator 15"):
         frontend.search(synthetic(thresholds))
+
+
+def test_non_monotonic_decisions_fail_at_the_mid_codes():
+    levels = [-0.075, -0.025, 0.025, 0.075]
+    with pytest.raises(frontend.SearchError, match="not bracketed"):
+        frontend.bracket(levels, [-1, 1, -1, 1], open_ends=True)
+    assert frontend.bracket(levels, [-1, -1, -1, -1], open_ends=True) == (3, None)
+    assert frontend.bracket(levels, [1, 1, 1, 1], open_ends=True) == (None, 0)
+    with pytest.raises(frontend.SearchError):
+        frontend.bracket(levels, [1, 1, 1, 1])
 
 
 def test_unresolved_comparator_fails_within_the_cap():
