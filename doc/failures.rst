@@ -485,3 +485,34 @@ decided by then. The clamp keeps every row that the first cut met, gains
 of the kick and nearly all of the drain overshoot, and costs about 1 mV of
 compression at ss and 0.22 ns of the decision row's margin. The thresholds
 bench was not rerun with it.
+
+18. Threshold search cost and its estimates
+-------------------------------------------
+
+The first search ran each stage of probes as a separate transient with its
+own warm-up and took 112 to 148 front-end cycles a mismatch sample at ss and
+ff, about 58 minutes on 8 cores for the two corners' 48 samples. It now runs
+as one transient in ngspice's shared library, and the next probe follows from
+the decisions so far. The probes were first placed by false position between
+the output imbalances of the two mid-codes that bracket a threshold. The
+comparator outputs are inverters, so their difference stays near zero until
+one of them switches, and the estimate was off by up to 25 mV at ss (154
+cycles at the ss nominal point, run by hand with the search module). The
+probes are now placed from the time at which the outputs split, which
+follows t0 - tau ln|v - T| with tau about 0.1 ns at tt and 0.15 ns at ss.
+The same three nominal points then took 89 (tt), 84 (ss) and 77 (ff) cycles.
+The latch splits sooner after a decision of the same sign (by up to 0.13 ns
+at tt), which a model with one t0 a side did not turn into fewer probes, so
+both sides share t0 and a bisection follows wherever two probes have not
+halved the bracket.
+
+19. Track-and-hold memory in the threshold rows
+-----------------------------------------------
+
+Every probe of the search now follows its mirror sample, as the samples of a
+full-scale sine near Nyquist do. At the ss nominal point the outer thresholds
+moved out from about 5 mV to 21 mV (threshold 15 at +21.0 mV, threshold 1 at
+-21.1 mV), which matches the previous-sample coefficient of item 10 (2.3 %
+with the real clock buffer, 2 x 2.3 % x 350 mV = 16 mV). At tt the outer
+errors are 5.7 mV and at ff 4.8 mV. With the mismatch of 24 samples on top,
+the threshold rows at ss are expected to fail until the memory is lowered.
