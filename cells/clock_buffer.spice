@@ -8,7 +8,7 @@
 * predriver a third, so a new load is met by overriding that width alone.
 
 .subckt clock_buffer CLK PH1E PH1E_B PH1 PH1_B PH2 PH2_B CLKC CLKD VDD VSS
-+ wph1e=28u wph1eb=28u wph1=18u wph1b=18u wph2=18u wph2b=18u wclkc=14u
++ wph1e=16u wph1eb=64u wph1=18u wph1b=18u wph2=18u wph2b=18u wclkc=14u
 
 * predriver and aligner widths
 * Each predriver pair carries cross-coupled aligner inverters. At an eighth
@@ -137,13 +137,20 @@ XP2B  PH2_B  M2B   VDD   VDD  sg13_lv_pmos w={2*wph2b}  l=0.13u ng={2*f2b}
 * ----------------------------------------------------------------------------
 * Comparator and encoder clocks
 * ----------------------------------------------------------------------------
-* evaluation delay behind PH2, three stages so that EV follows A2
+* evaluation delay behind PH2, five stages so that EV follows A2
+* CLKC rises as late as the 1.6 ns decision allows at ss, because the RP
+* loop through REFP and REFN settles last. More delay here shortens the
+* evaluation window at ss before it helps ff.
 XNV1  V1    M2    VSS   VSS  sg13_lv_nmos w=0.5u  l=0.13u
 XPV1  V1    M2    VDD   VDD  sg13_lv_pmos w=1u    l=0.13u
 XNV2  V2    V1    VSS   VSS  sg13_lv_nmos w=0.5u  l=0.13u
 XPV2  V2    V1    VDD   VDD  sg13_lv_pmos w=1u    l=0.13u
-XNV3  EV    V2    VSS   VSS  sg13_lv_nmos w=0.5u  l=0.13u
-XPV3  EV    V2    VDD   VDD  sg13_lv_pmos w=1u    l=0.13u
+XNV3  V3    V2    VSS   VSS  sg13_lv_nmos w=0.5u  l=0.13u
+XPV3  V3    V2    VDD   VDD  sg13_lv_pmos w=1u    l=0.13u
+XNV4  V4    V3    VSS   VSS  sg13_lv_nmos w=0.5u  l=0.13u
+XPV4  V4    V3    VDD   VDD  sg13_lv_pmos w=1u    l=0.13u
+XNV5  EV    V4    VSS   VSS  sg13_lv_nmos w=0.5u  l=0.13u
+XPV5  EV    V4    VDD   VDD  sg13_lv_pmos w=1u    l=0.13u
 
 * CLKC predriver, falls once EV is high and rises as soon as A2 falls
 XNMCA SMC   A2    VSS   VSS  sg13_lv_nmos w={2*mc}    l=0.13u ng={2*fmc}
@@ -184,6 +191,8 @@ XWM2   M2     VSS   cparasitic c=4f
 XWM2B  M2B    VSS   cparasitic c=4f
 XWV1   V1     VSS   cparasitic c=1f
 XWV2   V2     VSS   cparasitic c=1f
+XWV3   V3     VSS   cparasitic c=1f
+XWV4   V4     VSS   cparasitic c=1f
 XWEV   EV     VSS   cparasitic c=1f
 XWSMC  SMC    VSS   cparasitic c=1f
 XWMC   MC     VSS   cparasitic c=4f
