@@ -13,9 +13,10 @@
 .csparam vdd={vdd}
 
 * ----------------------------------------------------------------------------
-* Supply and clock
+* Supplies, clock buffer and track-and-hold alone on VDDK, and clock
 * ----------------------------------------------------------------------------
 VDD   vdd   0     {vdd}
+VDDK  vddk  0     {vdd}
 VCK   clks  0     pwl(0 0 1n 0 1.05n {vdd} 3.5n {vdd} 3.55n 0 6n 0 6.05n {vdd} 8.5n {vdd}
 +                     8.55n 0 11n 0 11.05n {vdd} {11.05e-9+hold} {vdd} {11.1e-9+hold} 0)
 RCK   clks  clk   50
@@ -40,8 +41,8 @@ RCM   vcms  vcm   50
 * ----------------------------------------------------------------------------
 * Front end
 * ----------------------------------------------------------------------------
-XCK   clk ph1e ph1e_b ph1 ph1_b ph2 ph2_b clkc clkd vdd 0 clock_buffer
-XTH   vinp vinn vcmi refp refn vcm ph1e ph1e_b ph1 ph1_b ph2 ph2_b sp sn rp rn cm vdd 0
+XCK   clk ph1e ph1e_b ph1 ph1_b ph2 ph2_b clkc clkd vddk 0 clock_buffer
+XTH   vinp vinn vcmi refp refn vcm ph1e ph1e_b ph1 ph1_b ph2 ph2_b sp sn rp rn cm vddk 0
 +     track_hold
 XARR  sp sn rp rn cm clka
 +     t1p t1n t2p t2n t3p t3n t4p t4n t5p t5n t6p t6n t7p t7n t8p t8n
@@ -87,13 +88,13 @@ XWCC  clkc  0     cparasitic c=20f
 
 .control
 option method=gear reltol=1e-4
-save clk clkc ph1e ph1 ph2 sp sn rp rn cm
+save clk clkc ph1e ph1 ph2 sp sn rp rn cm vcm vinp vinn xth.bsp xth.bsn vddk vddk#branch
 let half = vdd/2
 
 * ============================================================================
 * Run A, comparators clocked
 * ============================================================================
-tran 5p 14n
+tran 5p 16.1n
 meas tran a_clk   when v(clk)=$&half  rise=3
 meas tran a_ph1e  when v(ph1e)=$&half fall=3
 meas tran a_ph1   when v(ph1)=$&half  fall=3
@@ -108,7 +109,15 @@ let ph2_after_ph1_ps  = (a_ph2-a_ph1)*1e12
 let evaluation_ns     = (a_clkcf-a_clkc)*1e9
 let track_ns          = (a_ph1e-a_ph1er)*1e9
 print clkc_after_clk_ns clkc_after_ph2_ns ph2_after_ph1_ps evaluation_ns track_ns
+
+* clock buffer and track-and-hold supply over the third cycle
+let clock_power = -v(vddk)*i(vddk)
+meas tran a_clock_power avg clock_power from=11.025n to=16.025n
+let clock_power_mw = a_clock_power*1e3
+print clock_power_mw
 set t_edge = "$&a_clkc"
+let t_sample = a_ph1e - 100e-12
+set t_sample = "$&t_sample"
 set t_clk  = "$&a_clk"
 meas tran a_sp find v(sp) at=$t_edge
 meas tran a_sn find v(sn) at=$t_edge
@@ -180,6 +189,15 @@ foreach net sp sn rp rn cm
   let final_{$net} = d_final
   let edge_{$net}  = d_edge
 end
+* end-of-track residues 100 ps before PH1E falls, top plate against VCM and
+* bottom plate against its input pin
+let top_sp = v(sp)-v(vcm)
+let bottom_sp = v(xth.bsp)-v(vinn)
+meas tran d_top    find top_sp    at=$t_sample
+meas tran d_bottom find bottom_sp at=$t_sample
+let track_top_sp_mv    = d_top*1000
+let track_bottom_sp_mv = d_bottom*1000
+print track_top_sp_mv track_bottom_sp_mv
 let alt_final = final_sp - final_sn
 let alt_edge  = edge_sp - edge_sn
 let memory_pct      = ($static_final - alt_final)/($static_final + alt_final)*100
