@@ -25,12 +25,29 @@ XCB   clk ph1e ph1e_b ph1 ph1_b ph2 ph2_b clkc clkd vdd 0 clock_buffer
 * Loads
 * ----------------------------------------------------------------------------
 * track-and-hold switch gates
-XLE   ph1e    0   cparasitic c=0.6p
-XLEB  ph1e_b  0   cparasitic c=0.6p
-XL1   ph1     0   cparasitic c=0.4p
-XL1B  ph1_b   0   cparasitic c=0.4p
-XL2   ph2     0   cparasitic c=0.4p
-XL2B  ph2_b   0   cparasitic c=0.4p
+* Gate charge over VDD at tt, from the widths in track_hold.spice and the
+* measured 0.93 to 1.36 fF/um of nMOS and 0.86 to 1.10 fF/um of pMOS at
+* their source levels.
+*   PH1E    nMOS reset 300u
+*   PH1E_B  pMOS reset 1200u
+*   PH1     reference track 60u, bootstrap 32u
+*   PH1_B   track pMOS 100u, reference 15u, bootstrap 20u
+*   PH2     reference hold 160u, bootstrap 28u
+*   PH2_B   hold pMOS 192u, reference 40u, bootstrap 20u
+XLE   ph1e    0   cparasitic c=280f
+XLEB  ph1e_b  0   cparasitic c=1.32p
+XL1   ph1     0   cparasitic c=100f
+XL1B  ph1_b   0   cparasitic c=145f
+XL2   ph2     0   cparasitic c=215f
+XL2B  ph2_b   0   cparasitic c=250f
+
+* phase wiring across the track-and-hold, about 300 um each
+XWE   ph1e    0   cparasitic c=50f
+XWEB  ph1e_b  0   cparasitic c=50f
+XW1   ph1     0   cparasitic c=50f
+XW1B  ph1_b   0   cparasitic c=50f
+XW2   ph2     0   cparasitic c=50f
+XW2B  ph2_b   0   cparasitic c=50f
 
 * encoder input register
 XLD   clkd    0   cparasitic c=20f
