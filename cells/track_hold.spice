@@ -181,15 +181,12 @@ XBHD11 XHD  PH2_B  VDD  VDD  sg13_lv_pmos w=1u    l=0.13u
 * Reference switches
 * ----------------------------------------------------------------------------
 * The hold switches are sized with the sources for equal droop per gate
-* (about 19 ohm for four units at tt), not for the step alone. RP is the
-* exception. Its step closes a loop through REFP, both RP halves and REFN,
-* which settled last at the CLKC edge, so its hold and fixed switches are
-* twice as wide (about 10 ohm at tt).
+* (about 19 ohm for four units at tt), not for the step alone.
 * RP swap: REFN in track, REFP in hold
 XFRPT  BRP  PH1    REFN VSS  sg13_lv_nmos w=20u   l=0.13u ng=4
 XFRPTP BRP  PH1_B  REFN VDD  sg13_lv_pmos w=5u    l=0.13u
-XFRPH  BRP  PH2    REFP VSS  sg13_lv_nmos w=128u  l=0.13u ng=32
-XFRPHP BRP  PH2_B  REFP VDD  sg13_lv_pmos w=32u   l=0.13u ng=8
+XFRPH  BRP  PH2    REFP VSS  sg13_lv_nmos w=64u   l=0.13u ng=16
+XFRPHP BRP  PH2_B  REFP VDD  sg13_lv_pmos w=16u   l=0.13u ng=4
 
 * RN swap: REFP in track, REFN in hold
 XFRNT  BRN  PH1    REFP VSS  sg13_lv_nmos w=40u   l=0.13u ng=8
@@ -197,8 +194,8 @@ XFRNTP BRN  PH1_B  REFP VDD  sg13_lv_pmos w=10u   l=0.13u ng=2
 XFRNH  BRN  PH2    REFN VSS  sg13_lv_nmos w=32u   l=0.13u ng=8
 XFRNHP BRN  PH2_B  REFN VDD  sg13_lv_pmos w=8u    l=0.13u ng=2
 
-* fixed halves, always on, with the resistance of their net's hold switch
-XFRP   FRP  VDD    REFN VSS  sg13_lv_nmos w=64u   l=0.13u ng=16
+* fixed halves, always on, with the resistance of the RN hold switch
+XFRP   FRP  VDD    REFN VSS  sg13_lv_nmos w=32u   l=0.13u ng=8
 XFRN   FRN  VDD    REFN VSS  sg13_lv_nmos w=32u   l=0.13u ng=8
 
 * ----------------------------------------------------------------------------
