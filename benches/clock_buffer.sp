@@ -32,14 +32,14 @@ XCB   clk ph1e ph1e_b ph1 ph1_b ph2 ph2_b clkc clkd vdd 0 clock_buffer
 *   PH1E_B  pMOS reset 1200u
 *   PH1     reference track 60u, bootstrap 32u
 *   PH1_B   track pMOS 100u, reference 15u, bootstrap 20u
-*   PH2     reference hold 160u, bootstrap 28u
-*   PH2_B   hold pMOS 192u, reference 40u, bootstrap 20u
+*   PH2     reference hold 96u, bootstrap 28u
+*   PH2_B   hold pMOS 192u, reference 24u, bootstrap 20u
 XLE   ph1e    0   cparasitic c=280f
 XLEB  ph1e_b  0   cparasitic c=1.32p
 XL1   ph1     0   cparasitic c=100f
 XL1B  ph1_b   0   cparasitic c=145f
-XL2   ph2     0   cparasitic c=215f
-XL2B  ph2_b   0   cparasitic c=250f
+XL2   ph2     0   cparasitic c=145f
+XL2B  ph2_b   0   cparasitic c=240f
 
 * phase wiring across the track-and-hold, about 300 um each
 XWE   ph1e    0   cparasitic c=50f

@@ -231,3 +231,126 @@ fully every cycle and carry the release gates (762 fJ through the precharge
 devices), and the latch tail conducts against the release devices until DL
 and DR fall (404 fJ). At 200 MS/s the array alone draws about 3.6 mW, above
 the 3 mW of the power row for the whole converter. Open.
+
+14. Held nets not settled when CLKC rose
+----------------------------------------
+
+With the real clock buffer and the front-end sources, CLKC rose 0.47 ns after
+PH2 at ss and 0.21 ns at ff, and every held net was still moving. The settling
+deck compares each net at the CLKC edge (run A) with its value 9.9 ns into a
+stretched hold with the array held in reset from the third cycle on (run B).
+Run C repeats B with the array in reset from the start, which leaves the
+settling of the hold paths alone.
+
+The RP step closes one loop from REFP through the RP hold switch, the four
+swapped units, the top plate, the four fixed units and the fixed switch to
+REFN. Its time constant is
+
+    tau = (R_REFP + R_hold + R_fixed + R_REFN) (C_swap C_rest / (C_swap + C_rest))
+
+with C_swap = 2.1 pF and C_rest = 2.1 pF plus the gate load, about 1.13 pF in
+all. The bottom plate of the swapped half settled with tau = 0.16 ns at ss
+(waveforms of run B), so the loop is about 140 ohm, of which the pins give 67 ohm. The step
+on RP is 160 mV, and 0.5 mV needs ln(320) = 5.8 tau after the switch closes,
+0.93 ns at ss, while the decision needs CLKC high for 1.6 ns before the hold
+ends. REFN carries the same loop current, so RN follows RP.
+
+The second part is not in the track-and-hold. After every evaluation the
+floating tail of each comparator recharges through its units during the next
+track and hold, and the changing gate charge pulls every held net upward with
+a time constant of about 1 ns. A run with the array never clocked (run C)
+shows no such drift. The drift is 1 to 6 mV at the CLKC edge at ss and 1 to 8 mV at ff, and
+it needs a defined tail level in reset inside the comparator.
+
+Two changes were made. CLKC now waits five inverter stages behind PH2 instead
+of three, which is as late as the 1.6 ns decision allows at ss (seven stages
+left 1.53 ns at ss in the clock_buffer bench and were rejected). The RP hold
+and fixed switches are twice as wide, about 10 ohm each at tt, which moves
+RP's return impedance to about 1.7 kohm times its gates against about
+1.95 kohm on the other nets. Widening the hold bootstrap's B3 and B4 devices
+to start the signal hold switch sooner left SP and SN unchanged (-1.07 mV to
+-1.12 mV in run C at ss) and was reverted.
+
+The errors at the CLKC edge are listed below, in mV, against run B (all parts)
+and run C (hold paths alone), before and after the changes.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner, design
+     - CLKC after PH2
+     - SP
+     - SN
+     - RP
+     - RN
+     - CM
+     - hold paths SP, SN, RP, RN
+   * - tt, before
+     - 0.29 ns
+     - -9.2
+     - -2.8
+     - -9.8
+     - +3.9
+     - -1.1
+     - not run
+   * - tt, after
+     - 0.35 ns
+     - -8.2
+     - -2.3
+     - -7.2
+     - +1.2
+     - -1.1
+     - -1.7, -1.7, -2.6, +2.0
+   * - ss, before
+     - 0.47 ns
+     - -6.1
+     - -1.4
+     - -7.7
+     - +1.7
+     - -0.9
+     - -0.9, -0.9, -4.3, +2.3
+   * - ss, after
+     - 0.57 ns
+     - -5.8
+     - -1.5
+     - -4.5
+     - +0.1
+     - -0.8
+     - -1.1, -1.1, -1.2, +0.7
+   * - ff, before
+     - 0.21 ns
+     - -30.4
+     - -15.1
+     - -13.9
+     - +6.9
+     - -2.0
+     - not run
+   * - ff, after
+     - 0.25 ns
+     - -19.3
+     - -8.8
+     - -11.0
+     - +2.8
+     - -1.8
+     - -9.9, -7.8, -4.3, +3.3
+
+No net meets 0.5 mV at ss or ff. An inverter delay is 2.5 times shorter at ff
+than at ss, so the ff edge is still 0.25 ns after PH2, although ff has 0.5 ns
+of window to spare (evaluation 2.11 ns). At that time VCMI has not recovered
+from the 47 mV dip that it takes when the signal hold switches close, and the
+signal bottom plates follow it (waveforms of run B at ff). The hold paths at
+ff settle within 0.3 mV about 0.6 ns after PH2. A delay that does not shrink at ff, or a longer hold phase paid for
+by track time, is still open. The thresholds bench must confirm that the
+narrower RP path leaves the kick balance within its budget.
+
+15. Clock-buffer bench under-loaded PH1E_B
+------------------------------------------
+
+The clock_buffer bench loaded PH1E_B with 0.6 pF, while the reset pMOS
+devices of track_hold.spice (1200 um) take about 1.32 pF of gate charge over
+VDD at tt, and the other phases with 0.4 pF, against 0.1 to 0.25 pF. In the
+converter, PH1E_B therefore rose with 20-80 % edges near 0.15 ns at ss and
+crossed VDD/2 only about 30 ps before PH1 fell (settling deck, ss). The bench
+now loads every phase with its counted gate charge plus 50 fF of wiring, and
+the PH1E pair is 16 um and 64 um, about 47 um per pF of its load. PH1E_B then
+rises in 93 ps (20-80 %) at ss in the clock_buffer bench.
