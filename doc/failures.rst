@@ -237,42 +237,56 @@ the 3 mW of the power row for the whole converter. Open.
 
 With the real clock buffer and the front-end sources, CLKC rose 0.47 ns after
 PH2 at ss and 0.21 ns at ff, and every held net was still moving. The settling
-deck compares each net at the CLKC edge (run A) with its value 9.9 ns into a
-stretched hold with the array held in reset from the third cycle on (run B).
-Run C repeats B with the array in reset from the start, which leaves the
-settling of the hold paths alone.
+deck compares each net at the CLKC edge of the third cycle (run A) with its
+value 9.9 ns into a stretched hold, with the array held in reset from the
+third cycle on (run B). Run C repeats B with the array in reset from the
+start, which leaves the settling of the hold paths alone.
 
 The RP step closes one loop from REFP through the RP hold switch, the four
 swapped units, the top plate, the four fixed units and the fixed switch to
-REFN. Its time constant is
+REFN. Its time constant is::
 
-    tau = (R_REFP + R_hold + R_fixed + R_REFN) (C_swap C_rest / (C_swap + C_rest))
+    tau = (R_REFP + R_hold + R_fixed + R_REFN) * Cs * Cr / (Cs + Cr)
 
-with C_swap = 2.1 pF and C_rest = 2.1 pF plus the gate load, about 1.13 pF in
-all. The bottom plate of the swapped half settled with tau = 0.16 ns at ss
-(waveforms of run B), so the loop is about 140 ohm, of which the pins give 67 ohm. The step
-on RP is 160 mV, and 0.5 mV needs ln(320) = 5.8 tau after the switch closes,
-0.93 ns at ss, while the decision needs CLKC high for 1.6 ns before the hold
-ends. REFN carries the same loop current, so RN follows RP.
+with Cs = 2.1 pF for the swapped units and Cr = 2.1 pF plus the gate load for
+the rest, about 1.13 pF in series. The swapped bottom plate settled with
+tau = 0.16 ns at ss (waveforms of run B), so the loop is about 140 ohm, of
+which the pins give 67 ohm. The step on RP is 160 mV, and 0.5 mV needs
+ln(320) = 5.8 tau after the switch closes, 0.93 ns at ss, while the decision
+needs CLKC high for 1.6 ns before the hold ends. REFN carries the same loop
+current, so RN follows RP. The signal nets follow VCMI, which dips by 47 mV
+at ff when the signal hold switches close and is back within 1.6 mV only
+0.3 ns later.
 
 The second part is not in the track-and-hold. After every evaluation the
 floating tail of each comparator recharges through its units during the next
 track and hold, and the changing gate charge pulls every held net upward with
 a time constant of about 1 ns. A run with the array never clocked (run C)
-shows no such drift. The drift is 1 to 6 mV at the CLKC edge at ss and 1 to 8 mV at ff, and
-it needs a defined tail level in reset inside the comparator.
+shows no such drift. The difference between runs B and C at the CLKC edge is
+0.4 to 4.7 mV at ss and 0.5 to 9.4 mV at ff, largest on SP, whose gates are
+the highest with this input. It needs a defined tail level in reset inside
+the comparator.
 
-Two changes were made. CLKC now waits five inverter stages behind PH2 instead
-of three, which is as late as the 1.6 ns decision allows at ss (seven stages
-left 1.53 ns at ss in the clock_buffer bench and were rejected). The RP hold
-and fixed switches are twice as wide, about 10 ohm each at tt, which moves
-RP's return impedance to about 1.7 kohm times its gates against about
-1.95 kohm on the other nets. Widening the hold bootstrap's B3 and B4 devices
-to start the signal hold switch sooner left SP and SN unchanged (-1.07 mV to
--1.12 mV in run C at ss) and was reverted.
+CLKC now waits five inverter stages behind PH2 instead of three, which is as
+late as the 1.6 ns decision allows at ss (evaluation 1.64 ns in the front
+end). Seven stages left 1.53 ns at ss in the clock_buffer bench and were
+rejected. The thresholds bench at the ss nominal point read errors from -4.6
+to +5.0 mV, against -4.8 to +5.3 mV before.
 
-The errors at the CLKC edge are listed below, in mV, against run B (all parts)
-and run C (hold paths alone), before and after the changes.
+Two changes to the hold paths were tried and reverted. Doubling the RP hold
+and fixed switches (about 10 ohm each at tt) cut the RP residue at ss from
+-2.3 to -1.2 mV in run C, but the thresholds bench at the ss nominal point
+then read errors from -13.5 to +13.0 mV, nearly in proportion to the
+threshold. The reference then settled about 1.5 % further than the signal by
+the edge, which accounts for about 5 mV of the 9.7 mV shift at threshold 15,
+and the lower return impedance on RP changes its kick droop as well. The
+thresholds rely on residues that match between the channels, and they no
+longer did. Widening the hold bootstrap's B3 and B4 devices to start the
+signal hold switch sooner left SP and SN unchanged (-1.07 and -1.12 mV in
+run C at ss).
+
+The errors at the CLKC edge are listed below in mV, against run B (all parts)
+and run C (hold paths alone), before and after the later CLKC.
 
 .. list-table::
    :header-rows: 1
@@ -292,15 +306,15 @@ and run C (hold paths alone), before and after the changes.
      - -9.8
      - +3.9
      - -1.1
-     - not run
+     - -2.1, -2.1, -5.2, +4.6
    * - tt, after
-     - 0.35 ns
+     - 0.36 ns
      - -8.2
-     - -2.3
-     - -7.2
-     - +1.2
+     - -2.2
+     - -7.7
+     - +2.0
      - -1.1
-     - -1.7, -1.7, -2.6, +2.0
+     - -1.7, -1.7, -3.2, +2.7
    * - ss, before
      - 0.47 ns
      - -6.1
@@ -310,13 +324,13 @@ and run C (hold paths alone), before and after the changes.
      - -0.9
      - -0.9, -0.9, -4.3, +2.3
    * - ss, after
-     - 0.57 ns
+     - 0.58 ns
      - -5.8
      - -1.5
-     - -4.5
-     - +0.1
+     - -5.5
+     - +0.6
      - -0.8
-     - -1.1, -1.1, -1.2, +0.7
+     - -1.1, -1.1, -2.3, +1.2
    * - ff, before
      - 0.21 ns
      - -30.4
@@ -327,21 +341,20 @@ and run C (hold paths alone), before and after the changes.
      - not run
    * - ff, after
      - 0.25 ns
-     - -19.3
-     - -8.8
-     - -11.0
-     - +2.8
+     - -19.1
+     - -8.7
+     - -11.2
+     - +4.3
      - -1.8
-     - -9.9, -7.8, -4.3, +3.3
+     - -9.8, -7.7, -4.8, +4.7
 
-No net meets 0.5 mV at ss or ff. An inverter delay is 2.5 times shorter at ff
-than at ss, so the ff edge is still 0.25 ns after PH2, although ff has 0.5 ns
-of window to spare (evaluation 2.11 ns). At that time VCMI has not recovered
-from the 47 mV dip that it takes when the signal hold switches close, and the
-signal bottom plates follow it (waveforms of run B at ff). The hold paths at
-ff settle within 0.3 mV about 0.6 ns after PH2. A delay that does not shrink at ff, or a longer hold phase paid for
-by track time, is still open. The thresholds bench must confirm that the
-narrower RP path leaves the kick balance within its budget.
+No net meets 0.5 mV at ss or ff, so the row stays open. An inverter delay is
+2.5 times shorter at ff than at ss, so the ff edge is still 0.25 ns after PH2,
+although ff has 0.5 ns of window to spare (evaluation 2.11 ns). The hold
+paths at ff settle within 0.3 mV about 0.6 ns after PH2. A delay that does
+not shrink at ff, a shorter PH1 to PH2 gap at ss (171 ps), or a longer hold
+phase paid for by track time remain to be tried, and each must keep the
+residues of the signal and reference channels matched.
 
 15. Clock-buffer bench under-loaded PH1E_B
 ------------------------------------------
@@ -353,4 +366,6 @@ converter, PH1E_B therefore rose with 20-80 % edges near 0.15 ns at ss and
 crossed VDD/2 only about 30 ps before PH1 fell (settling deck, ss). The bench
 now loads every phase with its counted gate charge plus 50 fF of wiring, and
 the PH1E pair is 16 um and 64 um, about 47 um per pF of its load. PH1E_B then
-rises in 93 ps (20-80 %) at ss in the clock_buffer bench.
+rises in 93 ps (20-80 %) at ss in the clock_buffer bench. The larger driver
+and the two added delay stages raised the clock and track-and-hold supply
+from 1.90 to 1.98 mW at tt (settling deck, run A).
