@@ -4,9 +4,10 @@
 * ============================================================================
 * The front end of the converter with its own clock buffer, measured in the
 * third cycle. Run A clocks the comparators and times the CLKC edge. Runs B
-* and D hold the array in reset from the third cycle on and stretch its hold
-* phase to 10 ns for the final held values, B with a static +0.4 V input and D with the
-* input alternating +0.4 V and -0.4 V. About 3 minutes of CPU at ss.
+* and D hold the array in reset from the third cycle on and stretch that hold
+* phase to 10 ns for the final held values, B with a static +0.4 V input and
+* D with the input alternating +0.4 V and -0.4 V. Run C repeats B with the
+* array in reset throughout. About 5 minutes of CPU at ss.
 
 .include cells/comparator_array.spice
 .param vdiff=0.4 alternate=0 hold=2.45n
@@ -101,7 +102,6 @@ meas tran a_ph1   when v(ph1)=$&half  fall=3
 meas tran a_ph2   when v(ph2)=$&half  rise=3
 meas tran a_clkc  when v(clkc)=$&half rise=3
 meas tran a_clkcf when v(clkc)=$&half fall=3
-meas tran a_ph2f  when v(ph2)=$&half  fall=3
 meas tran a_ph1er when v(ph1e)=$&half rise=2
 let clkc_after_clk_ns = (a_clkc-a_clk)*1e9
 let clkc_after_ph2_ns = (a_clkc-a_ph2)*1e9

@@ -369,3 +369,86 @@ the PH1E pair is 16 um and 64 um, about 47 um per pF of its load. PH1E_B then
 rises in 93 ps (20-80 %) at ss in the clock_buffer bench. The larger driver
 and the two added delay stages raised the clock and track-and-hold supply
 from 1.90 to 1.98 mW at tt (settling deck, run A).
+
+16. Previous-sample memory against clock power
+----------------------------------------------
+
+The previous-sample coefficient is the charge left from the old sample at the
+end of track, as a share of the new one::
+
+    m = exp(-T_track / tau),   tau = (R_driver + R_track + R_reset) * Cu
+
+with Cu = 7.9 pF a signal net and R_driver = 25 ohm. With the real clock
+buffer, the settling deck (run D against run B, held values 9.9 ns into hold)
+measured the figures below. The effective switch resistance is tau / Cu less
+the driver.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - T_track
+     - m
+     - tau
+     - switches
+   * - tt
+     - 2.40 ns
+     - 0.51 %
+     - 0.46 ns
+     - 33 ohm
+   * - ss
+     - 2.35 ns
+     - 2.10 %
+     - 0.61 ns
+     - 52 ohm
+   * - ff
+     - 2.43 ns
+     - 0.16 %
+     - 0.38 ns
+     - 23 ohm
+
+100 ps before PH1E fell at ss, the top plate of SP was 3.4 mV from VCM and its
+bottom plate 3.0 mV from VINN, so the reset and track switches hold about
+equal shares. 0.5 % at ss needs tau <= 0.44 ns, switches of about 31 ohm, 0.6
+times the present resistance. The clock power is P = C VDD^2 f, 0.29 mW for
+every pF switched at tt, and the reset pMOS alone is 1.32 pF on PH1E_B.
+
+Every top-plate reset switch and both signal track switches were made 1.6
+times wider, with their bootstrap capacitors and devices, and the PH1E pair
+24 um and 100 um. The first try kept B6 to B10 of the track bootstraps at
+their old widths, and the track switches then stayed on 0.5 ns into hold at
+tt (gate still 1.2 V), which shorted VINN to VCMI and left SP 25 mV short of
+its final value at the CLKC edge. With the whole bootstrap scaled, the
+settling deck measured:
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - present switches
+     - switches 1.6 times wider
+   * - m at tt, ss, ff
+     - 0.51, 2.10, 0.16 %
+     - 0.15, 0.60, 0.05 %
+   * - clock and track-and-hold supply at tt, ss, ff
+     - 1.98, 1.51, 2.57 mW
+     - 2.54, 1.94, 3.29 mW
+   * - SP at the CLKC edge at tt, ss, ff
+     - -8.2, -5.8, -19.1 mV
+     - -9.2, -6.5, -28.5 mV
+   * - SN at the CLKC edge at tt, ss, ff
+     - -2.2, -1.5, -8.7 mV
+     - -3.4, -2.3, -16.2 mV
+   * - evaluation window at ss
+     - 1.64 ns
+     - 1.61 ns
+
+The 0.56 mW at tt divides m at ss by 3.5, about a factor of 1.25 for every
+0.1 mW. Near Nyquist, threshold 15 moves by about 2 m 350 mV, so the step is
+worth 14.7 to 4.2 mV there, about 1.9 mV for every 0.1 mW. The thresholds
+bench at the ss nominal point read errors from -4.5 to +5.2 mV with them, as
+before. The wider switches were not kept, because they slow the signal nets
+at the CLKC edge by 1 mV at tt and ss and 9 mV at ff, against item 14, and
+the power row already fails. The track switches' turn-off, and the VCMI dip
+that their channel charge causes, must be faster before the wider switches
+can be used.
