@@ -270,8 +270,9 @@ the comparator.
 CLKC now waits five inverter stages behind PH2 instead of three, which is as
 late as the 1.6 ns decision allows at ss (evaluation 1.64 ns in the front
 end). Seven stages left 1.53 ns at ss in the clock_buffer bench and were
-rejected. The thresholds bench at the ss nominal point read errors from -4.6
-to +5.0 mV, against -4.8 to +5.3 mV before.
+rejected. The thresholds bench at the nominal points read errors from -4.6
+to +5.0 mV at ss and from -2.5 to +2.6 mV at ff, against -4.8 to +5.3 mV and
+-4.0 to +4.0 mV before.
 
 Two changes to the hold paths were tried and reverted. Doubling the RP hold
 and fixed switches (about 10 ohm each at tt) cut the RP residue at ss from
