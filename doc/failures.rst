@@ -516,3 +516,225 @@ moved out from about 5 mV to 21 mV (threshold 15 at +21.0 mV, threshold 1 at
 with the real clock buffer, 2 x 2.3 % x 350 mV = 16 mV). At tt the outer
 errors are 5.7 mV and at ff 4.8 mV. With the mismatch of 24 samples on top,
 the threshold rows at ss are expected to fail until the memory is lowered.
+
+20. Held nets not settled when CLKC rose
+----------------------------------------
+
+With the real clock buffer and the front-end sources, CLKC rose 0.47 ns after
+PH2 at ss and 0.21 ns at ff, and every held net was still moving. The settling
+deck compares each net at the CLKC edge of the third cycle (run A) with its
+value 9.9 ns into a stretched hold, with the array held in reset from the
+third cycle on (run B). Run C repeats B with the array in reset from the
+start, which leaves the settling of the hold paths alone.
+
+The RP step closes one loop from REFP through the RP hold switch, the four
+swapped units, the top plate, the four fixed units and the fixed switch to
+REFN. Its time constant is::
+
+    tau = (R_REFP + R_hold + R_fixed + R_REFN) * Cs * Cr / (Cs + Cr)
+
+with Cs = 2.1 pF for the swapped units and Cr = 2.1 pF plus the gate load for
+the rest, about 1.13 pF in series. The swapped bottom plate settled with
+tau = 0.16 ns at ss (waveforms of run B), so the loop is about 140 ohm, of
+which the pins give 67 ohm. The step on RP is 160 mV, and 0.5 mV needs
+ln(320) = 5.8 tau after the switch closes, 0.93 ns at ss, while the decision
+needs CLKC high for 1.6 ns before the hold ends. REFN carries the same loop
+current, so RN follows RP. The signal nets follow VCMI, which dips by 47 mV
+at ff when the signal hold switches close and is back within 1.6 mV only
+0.3 ns later.
+
+The second part is not in the track-and-hold. After every evaluation the
+floating tail of each comparator recharges through its units during the next
+track and hold, and the changing gate charge pulls every held net upward with
+a time constant of about 1 ns. A run with the array never clocked (run C)
+shows no such drift. The difference between runs B and C at the CLKC edge is
+0.4 to 4.7 mV at ss and 0.5 to 9.4 mV at ff, largest on SP, whose gates are
+the highest with this input. It needs a defined tail level in reset inside
+the comparator.
+
+CLKC now waits five inverter stages behind PH2 instead of three, which is as
+late as the 1.6 ns decision allows at ss (evaluation 1.64 ns in the front
+end). Seven stages left 1.53 ns at ss in the clock_buffer bench and were
+rejected. The thresholds bench at the nominal points read errors from -4.6
+to +5.0 mV at ss and from -2.5 to +2.6 mV at ff, against -4.8 to +5.3 mV and
+-4.0 to +4.0 mV before.
+
+Two changes to the hold paths were tried and reverted. Doubling the RP hold
+and fixed switches (about 10 ohm each at tt) cut the RP residue at ss from
+-2.3 to -1.2 mV in run C, but the thresholds bench at the ss nominal point
+then read errors from -13.5 to +13.0 mV, nearly in proportion to the
+threshold. The reference then settled about 1.5 % further than the signal by
+the edge, which accounts for about 5 mV of the 9.7 mV shift at threshold 15,
+and the lower return impedance on RP changes its kick droop as well. The
+thresholds rely on residues that match between the channels, and they no
+longer did. Widening the hold bootstrap's B3 and B4 devices to start the
+signal hold switch sooner left SP and SN unchanged (-1.07 and -1.12 mV in
+run C at ss).
+
+The errors at the CLKC edge are listed below in mV, against run B (all parts)
+and run C (hold paths alone), before and after the later CLKC.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner, design
+     - CLKC after PH2
+     - SP
+     - SN
+     - RP
+     - RN
+     - CM
+     - hold paths SP, SN, RP, RN
+   * - tt, before
+     - 0.29 ns
+     - -9.2
+     - -2.8
+     - -9.8
+     - +3.9
+     - -1.1
+     - -2.1, -2.1, -5.2, +4.6
+   * - tt, after
+     - 0.36 ns
+     - -8.2
+     - -2.2
+     - -7.7
+     - +2.0
+     - -1.1
+     - -1.7, -1.7, -3.2, +2.7
+   * - ss, before
+     - 0.47 ns
+     - -6.1
+     - -1.4
+     - -7.7
+     - +1.7
+     - -0.9
+     - -0.9, -0.9, -4.3, +2.3
+   * - ss, after
+     - 0.58 ns
+     - -5.8
+     - -1.5
+     - -5.5
+     - +0.6
+     - -0.8
+     - -1.1, -1.1, -2.3, +1.2
+   * - ff, before
+     - 0.21 ns
+     - -30.4
+     - -15.1
+     - -13.9
+     - +6.9
+     - -2.0
+     - not run
+   * - ff, after
+     - 0.25 ns
+     - -19.1
+     - -8.7
+     - -11.2
+     - +4.3
+     - -1.8
+     - -9.8, -7.7, -4.8, +4.7
+
+No net meets 0.5 mV at ss or ff, so the row stays open. An inverter delay is
+2.5 times shorter at ff than at ss, so the ff edge is still 0.25 ns after PH2,
+although ff has 0.5 ns of window to spare (evaluation 2.11 ns). The hold
+paths at ff settle within 0.3 mV about 0.6 ns after PH2. A delay that does
+not shrink at ff, a shorter PH1 to PH2 gap at ss (171 ps), or a longer hold
+phase paid for by track time remain to be tried, and each must keep the
+residues of the signal and reference channels matched.
+
+21. Clock-buffer bench under-loaded PH1E_B
+------------------------------------------
+
+The clock_buffer bench loaded PH1E_B with 0.6 pF, while the reset pMOS
+devices of track_hold.spice (1200 um) take about 1.32 pF of gate charge over
+VDD at tt, and the other phases with 0.4 pF, against 0.1 to 0.25 pF. In the
+converter, PH1E_B therefore rose with 20-80 % edges near 0.15 ns at ss and
+crossed VDD/2 only about 30 ps before PH1 fell (settling deck, ss). The bench
+now loads every phase with its counted gate charge plus 50 fF of wiring, and
+the PH1E pair is 16 um and 64 um, about 47 um per pF of its load. PH1E_B then
+rises in 93 ps (20-80 %) at ss in the clock_buffer bench. The larger driver
+and the two added delay stages raised the clock and track-and-hold supply
+from 1.90 to 1.98 mW at tt (settling deck, run A).
+
+22. Previous-sample memory against clock power
+----------------------------------------------
+
+The previous-sample coefficient is the charge left from the old sample at the
+end of track, as a share of the new one::
+
+    m = exp(-T_track / tau),   tau = (R_driver + R_track + R_reset) * Cu
+
+with Cu = 7.9 pF a signal net and R_driver = 25 ohm. With the real clock
+buffer, the settling deck (run D against run B, held values 9.9 ns into hold)
+measured the figures below. The effective switch resistance is tau / Cu less
+the driver.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - T_track
+     - m
+     - tau
+     - switches
+   * - tt
+     - 2.40 ns
+     - 0.51 %
+     - 0.46 ns
+     - 33 ohm
+   * - ss
+     - 2.35 ns
+     - 2.10 %
+     - 0.61 ns
+     - 52 ohm
+   * - ff
+     - 2.43 ns
+     - 0.16 %
+     - 0.38 ns
+     - 23 ohm
+
+100 ps before PH1E fell at ss, the top plate of SP was 3.4 mV from VCM and its
+bottom plate 3.0 mV from VINN, so the reset and track switches hold about
+equal shares. 0.5 % at ss needs tau <= 0.44 ns, switches of about 31 ohm, 0.6
+times the present resistance. The clock power is P = C VDD^2 f, 0.29 mW for
+every pF switched at tt, and the reset pMOS alone is 1.32 pF on PH1E_B.
+
+Every top-plate reset switch and both signal track switches were made 1.6
+times wider, with their bootstrap capacitors and devices, and the PH1E pair
+24 um and 100 um. The first try kept B6 to B10 of the track bootstraps at
+their old widths, and the track switches then stayed on 0.5 ns into hold at
+tt (gate still 1.2 V), which shorted VINN to VCMI and left SP 25 mV short of
+its final value at the CLKC edge. With the whole bootstrap scaled, the
+settling deck measured:
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - present switches
+     - switches 1.6 times wider
+   * - m at tt, ss, ff
+     - 0.51, 2.10, 0.16 %
+     - 0.15, 0.60, 0.05 %
+   * - clock and track-and-hold supply at tt, ss, ff
+     - 1.98, 1.51, 2.57 mW
+     - 2.54, 1.94, 3.29 mW
+   * - SP at the CLKC edge at tt, ss, ff
+     - -8.2, -5.8, -19.1 mV
+     - -9.2, -6.5, -28.5 mV
+   * - SN at the CLKC edge at tt, ss, ff
+     - -2.2, -1.5, -8.7 mV
+     - -3.4, -2.3, -16.2 mV
+   * - evaluation window at ss
+     - 1.64 ns
+     - 1.61 ns
+
+The 0.56 mW at tt divides m at ss by 3.5, about a factor of 1.25 for every
+0.1 mW. Near Nyquist, threshold 15 moves by about 2 m 350 mV, so the step is
+worth 14.7 to 4.2 mV there, about 1.9 mV for every 0.1 mW. The thresholds
+bench at the ss nominal point read errors from -4.5 to +5.2 mV with them, as
+before. The wider switches were not kept, because they slow the signal nets
+at the CLKC edge by 1 mV at tt and ss and 9 mV at ff, against item 20, and
+the power row already fails. The track switches' turn-off, and the VCMI dip
+that their channel charge causes, must be faster before the wider switches
+can be used.
