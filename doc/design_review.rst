@@ -4,7 +4,8 @@ flash4 design review
 The plan was reviewed before design work against the specification, by
 working concrete cases through it, and the plan was then fixed. A second
 reading of the plan added cases 9 to 13. Later changes of the architecture
-(cases 14 and 15) were reviewed the same way. Each row gives the failing
+(cases 14 and 15) were reviewed the same way, and a review of the first cut
+as built, bench by bench with its whole CI run once, added cases 16 to 22. Each row gives the failing
 case, its severity, the fix or the reason for none, and the test or run that
 covers it. Runs are named by their bench and corner.
 
@@ -35,13 +36,13 @@ The table lists every case that held for the plan.
      - Bisection of 15 windows on one shared input needs 136 cycles a point,
        about 160 minutes of CI on 2 cores.
      - serious
-     - Mid-code probes and interpolated imbalances, confirmed by decisions.
-       The search costs 79 cycles a point with case 12's final round, and
-       100 to 140 cycles on the mismatch samples at tt, where 4 to 11
-       comparators a sample need decision bisection. CI does not fit 120
-       minutes on 2 cores (signoff/pending).
-     - tests/test_frontend.py; thresholds bench header; CI time in the
-       README
+     - One transient a sample in ngspice's shared library: two warm-up
+       cycles, the sixteen mid-codes, then probes placed from the
+       comparators' regeneration times and bounded by decisions alone
+       (cases 12 and 22). 77 to 89 cycles at the nominal points. CI does
+       not fit 120 minutes on 2 cores (signoff/pending).
+     - tests/test_frontend.py; the thresholds bench prints its cycles; CI
+       time in the README
    * - 3
      - Transmission gates barely conduct at mid-rail at ss, 1.08 V, 0 C
        (1.4 to 6.8 kohm at 0.5 to 0.6 V).
@@ -83,10 +84,9 @@ The table lists every case that held for the plan.
      - Below about 2 mV a comparator does not resolve before reset at ss,
        so a bisection to 0.25 mV misreads.
      - moderate
-     - The search reads the analog imbalance and confirms at 3 mV, then at
-       0.5 mV (case 12).
-     - tests/test_frontend.py; a failed confirmation falls back to decision
-       bisection
+     - The search bounds each threshold to a 1 mV window, no finer, and a
+       probe left undecided is never repeated (case 12).
+     - tests/test_frontend.py (unresolved comparator fails within the cap)
    * - 9
      - Settling with one time constant shared by signal and reference
        leaves a residue of the previous sample in the signal but not in the
@@ -116,22 +116,21 @@ The table lists every case that held for the plan.
        the reference gates and moves thresholds 1 and 15 by about 4 mV,
        which the rows never contain.
      - serious
-     - Still open for the rows: the model bench repeats the front-end search
-       with the input common mode 3 mV above and below VCMI at the nominal
-       points and prints the larger shift (3.2 mV at tt), but the threshold
-       rows do not yet contain it.
-     - model bench (cm_shift_max_mv); listed in signoff/pending
+     - Still open and listed: the rows do not contain it yet, and the model
+       bench no longer repeats the search with a shifted common mode, to
+       keep CI within its time. The shift measured that way on the first cut
+       was 3.2 mV (tt), 4.5 mV (ss) and 1.7 mV (ff).
+     - listed in signoff/pending
    * - 12
      - The interpolated imbalance omits latch offset and late kickback, so
        decisions at 3 mV only confirm the estimate to within 3 mV and a row
        can pass with its real threshold outside the limit.
      - serious
-     - A final round of decisions 0.5 mV either side of each refined
-       estimate bounds every threshold to a 1 mV window, and the edge
-       farther from ideal is reported. A failed round bisects with real
-       decisions.
+     - Decisions alone bound every threshold to a 1 mV window, and the edge
+       farther from ideal is reported. The analog readings only place the
+       probes.
      - tests/test_frontend.py (hidden latch offset, farther edge in both
-       orders, failed confirmation, cap on rounds)
+       orders, cap on probes, contradicting decisions)
    * - 13
      - The decision bench drives each gate through 50 ohm, while in the
        converter every gate floats on its hold capacitor and drops by tens
@@ -160,3 +159,79 @@ The table lists every case that held for the plan.
      - Double-tail latch: the 28-unit input stage integrates on its own
        precharged drains, and a separate latch with its own tail regenerates.
      - decision_time row (met); offset_sigma row (4.9 mV, from 8.6 mV)
+   * - 16
+     - The units run at gm/ID near 4 behind a switch tail and half of each
+       side's current flows in reference and CM units, so the first stage
+       gains about 1.1 before the latch and the latch's mismatch appears
+       almost in full at the input. The sizes that hold the offset cost
+       1186 fJ a comparison.
+     - serious
+     - The gain analysis is in doc/failures.rst (item 15): the 4 mV row
+       needs a gain of about 1.9 at ss with today's latch. A mirrored series
+       pair gated by DL and DR now clamps the drains (item 17), which brings
+       the offset at ss from 5.18 to 4.71 mV and the energy to 1029 fJ.
+       Ten attempts, most of them ahead of the latch (item 16), did not
+       reach 4 mV. Still open and listed.
+     - offset_sigma at every corner; power; decision_time
+   * - 17
+     - The offset and decision benches started each step from the
+       operating point, where the floating tail sits near the highest gate,
+       a state the converter never has.
+     - serious
+     - Every one-cycle step runs two warm-up cycles at the same input and
+       measures the third (item 14 of doc/failures.rst).
+     - offset, decision and noise benches
+   * - 18
+     - CLKC rose 0.25 ns (tt), 0.39 ns (ss) and 0.17 ns (ff) after PH2,
+       before RP had settled through its nMOS hold switch and REFP's 50 ohm.
+     - serious
+     - CLKC now waits five inverter stages behind PH2, and the PH1E driver
+       is sized for its real 1.32 pF load. The held nets are still 0.6 to
+       5.8 mV from their final values at the CLKC edge at ss and up to
+       19 mV at ff, most of it from the comparators' floating tails, which
+       recharge from the held nets (items 20 and 21). Still open and listed.
+     - benches/settling.sp (run by hand); thresholds rows
+   * - 19
+     - The kick droop of the five nets is alike only with VCMI, REFN and
+       REFP at 7, 17 and 50 ohm, so the thresholds rest on pin impedances
+       tuned to the circuit, and 300 um of 1 um Metal2 along the array is as
+       large as the designed path.
+     - serious
+     - Not done. Listed in signoff/pending with the return paths of one kind
+       scaled per gate, estimated wire resistance on the five nets and the
+       runs at both ends of each pin's impedance range.
+     - listed in signoff/pending
+   * - 20
+     - The search's probes followed samples within 50 mV of them, so the
+       rows saw the track-and-hold memory of a slow input, while a
+       full-scale input near Nyquist sees it with the opposite sign (about
+       16 mV on threshold 15 at ss).
+     - serious
+     - Every probe now follows its mirror sample, as the samples of a
+       full-scale sine near Nyquist do, and only decisions bound the
+       thresholds. At the ss nominal point the outer thresholds move out to
+       about 21 mV (item 19 of doc/failures.rst). The memory itself (2.1 %
+       at ss) is still open and listed.
+     - thresholds rows; tests/test_frontend.py (memory moves the thresholds
+       outward)
+   * - 21
+     - The power row left out the current of VCM and VCMI, which return the
+       kick charge every cycle, and the clock-buffer bench loaded PH1E_B
+       with 0.6 pF against the 1.32 pF that it drives.
+     - moderate
+     - ramp128 counts each DC pin (VCM, VCMI, REFP, REFN) and CLK as the
+       current its buffer sources, drawn from VDD, and prints each. The
+       clock-buffer bench loads every phase with its counted gate charge
+       and 50 fF of wiring.
+     - power row (power_pin_*_mw); clock_buffer bench
+   * - 22
+     - Every mismatch row ran at tt alone, and a threshold search of 112 to
+       148 cycles a sample made the new rows at ss and ff cost 58 minutes
+       on 8 cores.
+     - serious
+     - The locked limits run the offset at every corner, the thresholds at
+       ss and ff and ENOB at ss. The search is one transient a sample in
+       ngspice's shared library, with its next probe from the decisions so
+       far and two warm-up cycles paid once, and it prints its cycle count
+       (77 to 89 at the nominal points).
+     - the lock; CI time in the README
