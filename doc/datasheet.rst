@@ -90,7 +90,8 @@ these sources, and equal impedance per gate makes every net droop alike.
 
 Every event is derived from CLK by the clock buffer. The sampling instant is
 the fall of PH1E after the rising CLK edge. The times below are from the
-rising CLK edge (clock_buffer bench).
+rising CLK edge, taken with each phase loaded by the gate charge that it
+drives in the converter plus 50 fF of wiring (clock_buffer bench, schematic).
 
 .. list-table::
    :header-rows: 1
@@ -100,33 +101,37 @@ rising CLK edge (clock_buffer bench).
      - ss, 1.08 V, 0 C
      - ff, 1.32 V, 85 C
    * - PH1E falls, top plates open
-     - 0.20 ns
-     - 0.31 ns
-     - 0.15 ns
-   * - PH1 falls
-     - 0.29 ns
-     - 0.44 ns
      - 0.21 ns
+     - 0.33 ns
+     - 0.16 ns
+   * - PH1 falls
+     - 0.28 ns
+     - 0.42 ns
+     - 0.20 ns
    * - PH2 rises, hold
      - 0.39 ns
-     - 0.60 ns
+     - 0.59 ns
      - 0.29 ns
    * - CLKC rises, comparators evaluate
-     - 0.64 ns
-     - 0.99 ns
-     - 0.46 ns
+     - 0.74 ns
+     - 1.15 ns
+     - 0.53 ns
+   * - PH2 falls
+     - 2.68 ns
+     - 2.77 ns
+     - 2.63 ns
    * - CLKC falls, comparators reset
      - 2.69 ns
-     - 2.78 ns
+     - 2.79 ns
      - 2.64 ns
-   * - PH2 falls
-     - 2.70 ns
-     - 2.81 ns
-     - 2.64 ns
-   * - PH1E and PH1 rise, track
-     - 2.81 ns, 2.82 ns
-     - 2.97 ns, 2.98 ns
-     - 2.72 ns, 2.73 ns
+   * - PH1 and PH1E rise, track
+     - 2.79 ns, 2.81 ns
+     - 2.94 ns, 2.98 ns
+     - 2.71 ns, 2.73 ns
+
+CLKC stays high for 1.96 ns (tt), 1.64 ns (ss) and 2.11 ns (ff), against a
+decision time of at most 1.6 ns. The held nets are not yet settled to 0.5 mV
+when CLKC rises (signoff/pending, held_net_settling).
 
 4. Performance
 --------------
