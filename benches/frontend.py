@@ -176,13 +176,6 @@ def read_probes(path):
 # ----------------------------------------------------------------------------
 # Reading the comparators cycle by cycle
 # ----------------------------------------------------------------------------
-def crossings(time, signal, level, rising=True):
-    above = signal > level
-    index = np.nonzero((~above[:-1] & above[1:]) if rising else (above[:-1] & ~above[1:]))[0]
-    return time[index] + (level - signal[index]) / (signal[index + 1] - signal[index]) \
-        * (time[index + 1] - time[index])
-
-
 class CycleReader:
     """Decision and imbalance of every comparator, one cycle at a time, from time points.
 
@@ -624,11 +617,11 @@ class Stimulus:
         return self.common + sign * self.differential(time) / 2
 
 
-def run_search(header, netlist, folder, vdd, name="probes", common=VCMI):
+def run_search(header, netlist, folder, vdd, name="probes"):
     """The Search on the front end in one transient of ngspice's shared library."""
     state = Search()
     reader = CycleReader(vdd)
-    stimulus = Stimulus(state.next_level(), common)
+    stimulus = Stimulus(state.next_level())
     done = []
 
     def point(time, values):
