@@ -291,15 +291,19 @@ def interpolate(low_level, high_level, low_imbalance, high_imbalance):
 
 
 def coarse(run, vdd):
-    """Every threshold from the sixteen mid-codes of one batch run, after a warm-up
-    cycle, interpolated in its bracket; run(levels, name) returns waveforms."""
-    codes = mid_codes()
+    """Every threshold from the sixteen mid-codes and one code beyond each end, in one
+    batch run after a warm-up cycle, interpolated in its bracket; run(levels, name)
+    returns waveforms."""
+    codes = [mid_codes()[0] - LSB] + mid_codes() + [mid_codes()[-1] + LSB]
     waves = run([codes[0]] + codes, "probes")
     decisions, imbalances = cycle_readings(waves, vdd, len(codes) + 1)
     decisions, imbalances = decisions[1:], imbalances[1:]
     thresholds = {}
     for k in CELLS:
-        low, high = bracket(codes, decisions[:, k])
+        try:
+            low, high = bracket(codes, decisions[:, k])
+        except SearchError as error:
+            raise SearchError(f"comparator {k}: {error}") from None
         thresholds[k] = interpolate_waves(codes[low], codes[high], imbalances[low, k],
                                           imbalances[high, k])
     return thresholds, len(codes) + 1

@@ -389,3 +389,36 @@ def test_bench_fails_where_a_bracket_stays_open(monkeypatch, capsys, tmp_path):
     cycle = synthetic(ideal_thresholds(), dead={9: 2e-3})
     code, figures = bench_output(monkeypatch, capsys, tmp_path, cycle)
     assert code == 1 and figures == {}
+
+
+def batch_waves(thresholds, levels, gain=20.0):
+    """Waveforms of a batch probe run: one level a cycle, CLKC high 2 ns of each 5 ns,
+    each imbalance growing linearly in time from gain*(level - T)."""
+    time = np.arange(0, len(levels) * frontend.PERIOD, STEP)
+    cycle = np.minimum((time // frontend.PERIOD).astype(int), len(levels) - 1)
+    phase = time % frontend.PERIOD
+    high = (phase >= 1.0e-9) & (phase < 3.0e-9)
+    waves = {"time": time, "clkc": np.where(high, VDD, 0.0)}
+    elapsed = np.where(high, phase - 1.0e-9, 0.0) / 1e-9
+    level = np.asarray(levels)[cycle]
+    for k in frontend.CELLS:
+        split = np.clip(gain * (level - thresholds[k]) * elapsed, -1.0, 1.0)
+        waves[f"t{k}n"] = 0.6 + split / 2
+        waves[f"t{k}p"] = 0.6 - split / 2
+    return waves
+
+
+def test_coarse_reaches_one_code_beyond_each_end():
+    # threshold 1 at -390 mV lies beyond the outermost mid-code, and the
+    # linear imbalances give every threshold back
+    thresholds = ideal_thresholds({1: -0.040, 9: 0.0123, 15: 0.0031})
+    found, cycles = frontend.coarse(lambda levels, name: batch_waves(thresholds, levels), VDD)
+    assert cycles == 19
+    for k in frontend.CELLS:
+        assert found[k] == pytest.approx(thresholds[k], abs=0.2e-3), k
+
+
+def test_coarse_names_a_comparator_beyond_its_codes():
+    thresholds = ideal_thresholds({1: -0.080})
+    with pytest.raises(frontend.SearchError, match="comparator 1: threshold not bracketed"):
+        frontend.coarse(lambda levels, name: batch_waves(thresholds, levels), VDD)
