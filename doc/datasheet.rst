@@ -136,8 +136,11 @@ when CLKC rises (signoff/pending, held_net_settling).
 4. Performance
 --------------
 
-The table gives the figures at the nominal point of each corner unless it
-names samples. README.md gives the same rows with their limits.
+The table gives the figures of the last whole sign-off run on a clean clone
+(signoff run signoff/flash4.toml, spec/values.csv), all from the schematic
+except ENOB and the model's agreement, which come from the model. Nominal
+points carry no mismatch, and sample rows give mean plus 3 sigma or sigma of
+24 fixed-seed samples.
 
 .. list-table::
    :header-rows: 1
@@ -146,28 +149,24 @@ names samples. README.md gives the same rows with their limits.
      - value
      - corner
      - bench
-   * - transition errors, nominal
-     - -3.3 to +3.6 mV
-     - tt
-     - thresholds
-   * - transition errors, nominal
-     - -4.8 to +5.3 mV
+   * - transition errors, worst mean plus 3 sigma of 24 samples
+     - -38.4 mV (transition 2)
      - ss
      - thresholds
-   * - transition errors, nominal
-     - -4.0 to +4.0 mV
+   * - transition errors, worst mean plus 3 sigma of 24 samples
+     - -30.1 mV (transition 2)
      - ff
      - thresholds
-   * - transition errors, mean plus 3 sigma of 24 samples, worst transition
-     - -21.8 mV (transition 5)
-     - tt
-     - thresholds
-   * - comparator offset sigma, comparator 15
-     - 5.37 mV over 24 samples
-     - tt
+   * - transition errors, nominal, every probe after its mirror sample
+     - -19.1 to +20.3 mV (ss), -7.7 to +7.6 mV (tt), -6.1 to +6.1 mV (ff)
+     - tt, ss, ff
+     - thresholds search run by hand at each nominal point
+   * - comparator offset sigma, comparator 15, 24 samples
+     - 5.07 mV (tt), 4.71 mV (ss), 5.73 mV (ff)
+     - tt, ss, ff
      - offset
    * - decision time at 5 mV beyond threshold, worst cell
-     - 1.22 ns (0 C), 1.36 ns (85 C)
+     - 1.32 ns (0 C), 1.54 ns (85 C)
      - ss
      - decision
    * - codes on a 64-sample ramp, reversals
@@ -178,40 +177,31 @@ names samples. README.md gives the same rows with their limits.
      - 0.076 LSB
      - tt
      - ramp128
-   * - ENOB, -0.5 dBFS near Nyquist, worst of 24 samples
-     - 3.77 bit (model)
-     - tt
-     - model
-   * - ENOB, -0.5 dBFS near Nyquist, nominal
-     - 3.63 bit (ss), 3.88 bit (ff) (model)
-     - ss, ff
+   * - ENOB, -0.5 dBFS near Nyquist, 23 of 24 samples (model)
+     - 3.20 to 3.63 bit
+     - ss
      - model
    * - largest gap between model and transistor levels
-     - 0.17 LSB (tt), 0.28 LSB (ss), 0.12 LSB (ff)
-     - tt, ss, ff
-     - model
-   * - transition shift for an input common mode 3 mV off VCMI
-     - 3.2 mV (tt), 4.5 mV (ss), 1.7 mV (ff)
+     - 0.18 LSB (tt), 0.64 LSB (ss), 0.10 LSB (ff)
      - tt, ss, ff
      - model
    * - input-referred noise, an estimate from .noise
-     - 0.34 mV rms
-     - tt
+     - 0.50 mV (tt), 2.71 mV (ss), 0.38 mV (ff) rms
+     - tt, ss, ff
      - noise
    * - energy per comparison
-     - 1186 fJ
+     - 1029 fJ
      - tt
      - energy
 
-The nominal transition errors follow an S-shaped pattern of a few mV,
-largest near transitions 4 and 12. With mismatch the offset dominates, and
-the worst transition reaches -21.8 mV as mean plus 3 sigma of 24 samples, so
-every transition is within 0.5 LSB at tt. The sample rows, figures with
-samples and the offset come from the last sign-off run, the nominal figures
-from `signoff sim` at each corner.
-
-The two plots below were drawn by doc/plots.py from the thresholds and
-ramp128 runs at tt.
+Every probe of the threshold search follows its mirror sample, as the samples
+of a full-scale sine near Nyquist do, so the transition errors contain the
+track-and-hold memory of such an input, 2.1 % of the previous sample at ss.
+That moves the outer transitions out by about 15 mV at ss. The comparator
+offset sets most of the mismatch term at both corners. The input common-mode
+error of up to 3 mV that the pins allow is not yet in these figures. The
+plots below were drawn by doc/plots.py from the first cut's runs at tt and
+have not been redrawn.
 
 .. image:: thresholds_tt.png
 
@@ -220,9 +210,11 @@ ramp128 runs at tt.
 5. Power
 --------
 
-Power is measured on the three supply pins during a 128-sample ramp at tt
-(ramp128 bench) and compared below with the plan's budget. The encoder runs in
-d_cosim and draws no current in ngspice.
+Power is measured during a 128-sample ramp at tt (ramp128 bench, sign-off
+run) on the three supply pins and on every DC pin that a buffer must feed.
+A pin counts the current that its buffer sources, which it draws from VDD.
+The encoder runs in d_cosim and draws no current in ngspice. The table
+compares the parts with the plan's budget.
 
 .. list-table::
    :header-rows: 1
@@ -231,21 +223,31 @@ d_cosim and draws no current in ngspice.
      - measured
      - budget
    * - clock buffer with every track-and-hold switch gate and bootstrap (VDDCK)
-     - 1.89 mW
+     - 1.96 mW
      - 1.6 mW
    * - comparator array (VDDA)
-     - 3.30 mW
+     - 2.86 mW
      - 1.0 mW
    * - SR latches (VDDL)
      - 0.02 mW
      - 0.1 mW
+   * - VCMI
+     - 1.10 mW
+     -
+   * - REFP, REFN, VCM
+     - 0.25, 0.11, 0.11 mW
+     -
+   * - CLK
+     - 0.04 mW
+     -
    * - total
-     - 5.21 mW
+     - 6.44 mW
      - 3.0 mW, with 0.3 mW of margin
 
-The comparator array takes 1186 fJ per comparison, most of it in the full
-swing of the first-stage drains, which carry the release devices' gates, and
-in the latch tail's current against the release devices.
+The comparator array takes 1029 fJ per comparison (energy bench), most of it
+in recharging the first-stage drains and the tail through the 28 units. VCMI
+returns the kick charge of the signal gates and the charge of the signal
+bottom plates every cycle.
 
 6. Track-and-hold
 -----------------
@@ -303,6 +305,9 @@ for about 20 ps at turn-on.
 
 The rows not yet met, and the parts not yet built, are listed in
 signoff/pending with their figures and reasons. The main ones are the
-comparator offset (5.37 mV against 4 mV), the power (5.21 mW against 3 mW) and the model's agreement (0.28 LSB at ss
-against 0.15 LSB). The layout, the planted circuit and layout faults and the runs at
-the crossings of the ranges are not done yet.
+comparator offset (4.71 to 5.73 mV against 4 mV), which also keeps the
+transitions outside 25 mV at ss and ff, the track-and-hold memory at ss, the
+power (6.44 mW against 3 mW), ENOB and the model's agreement. The held nets
+are not yet settled to 0.5 mV when the comparators evaluate. The layout, the
+planted circuit and layout faults and the runs at the crossings of the
+ranges are not done yet.

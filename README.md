@@ -20,35 +20,25 @@ failures met on the way doc/failures.rst.
 
 ## 1 Results
 
-The table gives every row of the specification with the run that produced its figure. All
-figures are from the schematic with estimated wiring (no block is drawn yet), at the nominal
-point of the corner unless the row says otherwise. Rows not yet met are listed, with their
-figures and reasons, in signoff/pending, which CI prints.
+The figures of every row, at each corner and with their mismatch statistics, are in section 4
+of the datasheet, each with the run that made it. Every figure is from the schematic with
+estimated wiring, because no block is drawn yet, or from the model where the row says so. Rows
+not yet met are listed with their figures and reasons in signoff/pending, which CI prints. The
+table below gives only the state of each row in the last whole sign-off run.
 
-| row | limit | figure | corner | run | met |
-|---|---|---|---|---|---|
-| offset_sigma | at most 4 mV | 5.37 mV, 24 samples | tt | offset bench, sign-off run | no |
-| threshold_01 to threshold_15 | within 25 mV, mean plus 3 sigma | worst -21.8 mV (transition 5) over 24 samples; nominal errors within 3.6 mV (tt), 5.3 mV (ss), 4.0 mV (ff) | tt samples; ss, ff nominal | thresholds bench, sign-off run | yes |
-| decision_time | at most 1.6 ns | 1.22 ns at 0 C, 1.36 ns at 85 C | ss | decision bench | yes |
-| codes_present | 16 codes | 16 | tt, ss, ff | ramp64 bench | yes |
-| monotonic | 0 reversals | 0 | tt, ss, ff | ramp64 bench | yes |
-| dnl | at most 0.5 LSB | 0.076 LSB | tt | ramp128 bench | yes |
-| power | at most 3 mW | 5.21 mW | tt | ramp128 bench | no |
-| function_typical | 16 codes | 16 | tt | ramp128 bench | yes |
-| enob | at least 3.6 bit | 3.77 bit, worst of 24 samples at tt; 3.63 bit at ss and 3.88 bit at ff, nominal | tt, ss, ff | model bench (model), sign-off run | yes |
-| model_agreement | at most 0.15 LSB | 0.28 LSB (ss), 0.17 LSB (tt), 0.12 LSB (ff) | tt, ss, ff nominal | model bench (model against schematic), sign-off run | no |
-| input_noise (stretch) | at most 0.8 mV | 0.34 mV, an estimate from .noise | tt | noise bench | yes |
-| energy (stretch) | at most 300 fJ | 1186 fJ | tt | energy bench | no |
-| encoder_failures, encoder_reset_unknowns | 0 | 0, 0 | logic | encoder bench (Icarus) | yes |
-| flow slacks and violations | no negative slack, 5 % derate, 0 violations | setup 1.127 / 2.101 ns, hold 0.277 / 0.209 ns (slow / fast), 0 violations | flow | flow bench (OpenROAD) | yes |
-
-Rows marked "sign-off run" come from the last whole `signoff run signoff/flash4.toml` on a
-clean clone. The nominal figures were taken with `signoff sim signoff/flash4.toml BENCH
---corner C --samples 0` on the same sources, and decision_time, noise and energy agree with
-that sign-off run. Mismatch samples run at tt only, as the locked rows ask. The comparator's
-offset at tt divided by the signal gain of 0.78 that the track_hold bench measures at the
-decision instant gives an input-referred sigma of about 6.9 mV, above the 3.3 mV that the
-plan budgets, yet the 24-sample threshold rows pass with 3.2 mV to spare.
+| row | limit | corners | state |
+|---|---|---|---|
+| offset_sigma | at most 4 mV, 24 samples | tt, ss, ff | open |
+| threshold_01 to threshold_15 | within 25 mV, mean plus 3 sigma of 24 samples | ss, ff | open |
+| decision_time | at most 1.6 ns | ss, 0 and 85 C | met |
+| codes_present, monotonic | 16 codes, 0 reversals | tt, ss, ff | met |
+| dnl, function_typical | at most 0.5 LSB, 16 codes | tt | met |
+| power | at most 3 mW | tt | open |
+| enob | at least 3.6 bit, 24 samples (model) | ss | open |
+| model_agreement | at most 0.15 LSB | tt, ss, ff | open |
+| input_noise, energy | stretch rows | tt, ss, ff | printed |
+| encoder_failures, encoder_reset_unknowns | 0 | logic | met |
+| flow slacks and violations | no negative slack, 5 % derate, 0 violations | flow | met |
 
 ## 2 Use
 
@@ -64,12 +54,27 @@ make check           # pytest, then signoff run signoff/flash4.toml
 ```
 
 `make bench BENCH=NAME CORNER=tt|ss|ff` runs one bench of signoff/flash4.toml at the nominal
-point of one corner. `.ci/run` is what CI runs: it installs the Python packages and the Debian
-packages it needs, prints signoff/pending and calls `make check`.
+point of one corner. `make corners` runs the thresholds and model benches with 24 mismatch
+samples at tt, ss and ff, outside CI. `.ci/run` is what CI runs: it installs the Python packages
+and the Debian packages it needs, checks that ngspice's shared library loads, prints
+signoff/pending and calls `make check`.
 
-The last whole CI run on a clean clone with an empty HOME took 73 minutes on 8 cores
-(397 CPU-minutes) and ended in SIGNOFF OPEN. On 2 cores it would take about 200 minutes,
-above the 120 minutes the project aims at, which signoff/pending records.
+The last whole CI run on a clean clone with an empty HOME took 70 minutes on 8 cores and ended
+in SIGNOFF OPEN, against the 60 minutes that the project allows itself (signoff/pending,
+ci_time). The table gives each bench's runs and CPU time in that run, summed over its run
+folders. The threshold search is one transient a sample and printed 98 cycles a sample on
+average at ss and 91 at ff (at most 110 and 122), 9 to 40 of them fillers that give a probe its mirror sample.
+
+| bench | runs | CPU minutes |
+|---|---|---|
+| thresholds | 48 | 359 |
+| model | 27 | 60 |
+| decision | 2 | 33 |
+| offset | 72 | 28 |
+| ramp64 | 3 | 27 |
+| ramp128 | 1 | 17 |
+| energy, noise | 4 | 2 |
+| encoder, flow | 2 | 1 |
 
 ## 3 Tools
 
@@ -79,7 +84,7 @@ above the 120 minutes the project aims at, which signoff/pending records.
 | ngspice 45 with OSDI PSP | every bench |
 | Icarus Verilog 13 | encoder benches and the d_cosim image of the encoder |
 | Yosys, OpenROAD with OpenROAD-flow-scripts | the encoder's flow on sg13g2_stdcell |
-| Python 3.11 with NumPy, pytest, Matplotlib | measurements, model, tests |
+| Python 3.11 with NumPy, pytest, Matplotlib | measurements, model, tests; the threshold search drives ngspice's shared library through ctypes |
 | IHP SG13G2 PDK in PDK_ROOT | models and standard cells |
 
 ## 4 Layout
