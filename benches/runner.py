@@ -91,7 +91,6 @@ class Transient:
         self.log = []
         self.error = None
         self.finished = threading.Event()
-        self.running = threading.Event()
         self.columns = None
         self.text = text
 
@@ -109,10 +108,7 @@ class Transient:
 
     def _running(self, idle, ident, user):
         if idle:
-            self.running.clear()
             self.finished.set()
-        else:
-            self.running.set()
         return 0
 
     def _source(self, value, time, node, ident, user):
