@@ -433,11 +433,8 @@ class Search:
         self.levels = []
         self.kinds = []
         self.kind = None
-        self.targets = []
-        self.decisions = []
         self.readings = []
         self.ends = {}
-        self.probes = {k: 0 for k in CELLS}
         self.surprises = {k: 0 for k in CELLS}
         self.target = None
         self.points = {k: [] for k in CELLS}
@@ -445,11 +442,14 @@ class Search:
         self.taus = []
         self.probed = {k: [] for k in CELLS}
         self.widths = {k: [] for k in CELLS}
-        self.fillers = 0
 
     @property
     def cycles(self):
         return len(self.levels)
+
+    @property
+    def fillers(self):
+        return self.kinds.count("filler")
 
     def plan(self, k):
         """Next probe of comparator k, never a level it was probed at before, which
@@ -509,12 +509,10 @@ class Search:
         ready = [k for k in plans if is_mirror_history(previous, plans[k][0])]
         if not ready:
             outermost = max(plans, key=lambda k: (abs(plans[k][0]), -k))
-            self.fillers += 1
             self.kind = "filler"
             return -plans[outermost][0]
         k = max(ready, key=lambda k: (abs(plans[k][0]), -k))
-        self.probes[k] += 1
-        if self.probes[k] > PROBES:
+        if len(self.probed[k]) >= PROBES:
             raise SearchError(f"comparator {k}: bracket still wider than 1 mV after {PROBES} "
                               f"probes, {self.ends[k]['low'][0] * 1e3:.4f} to "
                               f"{self.ends[k]['high'][0] * 1e3:.4f} mV")
@@ -529,8 +527,6 @@ class Search:
         previous = self.levels[-1] if self.levels else None
         self.levels.append(level)
         self.kinds.append(self.kind)
-        self.targets.append(self.target[0] if self.target else None)
-        self.decisions.append(np.asarray(decisions))
         cycle = len(self.levels) - 1
         if cycle < WARM_UP:
             return
