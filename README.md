@@ -61,9 +61,10 @@ signoff/pending and calls `make check`.
 
 The last whole CI run on a clean clone with an empty HOME took 70 minutes on 8 cores and ended
 in SIGNOFF OPEN, against the 60 minutes that the project allows itself (signoff/pending,
-ci_time). The table gives each bench's runs and CPU time in that run, summed over its run
-folders. The threshold search is one transient a sample and printed 98 cycles a sample on
-average at ss and 91 at ff (at most 110 and 122), 9 to 40 of them fillers that give a probe its mirror sample.
+ci_time), and its simulations took about 527 CPU-minutes. The table gives each bench's runs and
+CPU time in that run, summed over its run folders. The threshold search is one transient a
+sample and printed 98 cycles a sample on average at ss and 91 at ff (at most 110 and 122), 9 to
+40 of them fillers that give a probe its mirror sample.
 
 | bench | runs | CPU minutes |
 |---|---|---|
