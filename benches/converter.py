@@ -3,7 +3,6 @@
 # converter.py                whole converter on a ramp
 # ============================================================================
 import argparse
-import re
 import shutil
 import sys
 from pathlib import Path
@@ -119,16 +118,10 @@ def main():
     shutil.copy(IMAGE, folder / IMAGE.name)
     try:
         log = runner.batch(deck(args.samples, header, netlist), folder, "ramp")
+        power = {name: runner.figure(log, name) for name in POWERS}
     except runner.SpiceError as error:
         print(f"converter.py: {error}", file=sys.stderr)
         return 1
-    power = {}
-    for name in POWERS:
-        match = re.search(rf"^{name}\s*=\s*(\S+)", log, re.M)
-        if not match:
-            print(f"converter.py: no {name} in the log", file=sys.stderr)
-            return 1
-        power[name] = float(match.group(1))
 
     try:
         codes = ramp.sample_codes(ramp.read_waveforms(folder / "ramp.txt"), vdd)[LEAD:]

@@ -3,7 +3,6 @@
 # model.py                    model parameters from block benches, then ENOB
 # ============================================================================
 import os
-import re
 import sys
 from pathlib import Path
 
@@ -21,17 +20,6 @@ SWING = 0.3
 
 # hold capacitance of each net, 75 fF a gate, as cap_cmim squares (um)
 HOLD_SIDES = {"sp": 88.7, "sn": 88.7, "rp": 64.8, "rn": 64.8, "cm": 85.7}
-
-
-class BenchError(Exception):
-    pass
-
-
-def figure(log, name):
-    match = re.search(rf"^{name}\s*=\s*(\S+)", log, re.M)
-    if not match:
-        raise BenchError(f"no {name} in the log")
-    return float(match.group(1))
 
 
 # ----------------------------------------------------------------------------
@@ -150,14 +138,14 @@ def main():
     folder.mkdir(parents=True, exist_ok=True)
     try:
         log = runner.batch(gain_deck(header, netlist), folder, "gains")
-        hold = {name: figure(log, name) for name in
+        hold = {name: runner.figure(log, name) for name in
                 ["signal_gain", "memory", "signal_offset", "reference_gain", "signal_common",
                  "reference_common", "idle_common"]}
 
         noise_deck = (ROOT / "benches" / "noise.sp").read_text().splitlines()
         log = runner.batch("\n".join([noise_deck[0], f".include {header}", f".include {netlist}"]
                                       + noise_deck[1:]), folder, "noise")
-        noise = figure(log, "vn_mv") * 1e-3
+        noise = runner.figure(log, "vn_mv") * 1e-3
 
         def held(levels, name):
             return frontend.run_deck(held_deck(levels, header, netlist, hold), folder, name)
@@ -184,7 +172,7 @@ def main():
             gap = max(abs(model_levels[k] - measured[k]) for k in frontend.CELLS)
             print(f"agreement_lsb = {gap / flash4_model.LSB:.4f}")
             print(f"front_end_cycles = {state.cycles}")
-    except (BenchError, runner.SpiceError, frontend.SearchError, ValueError) as error:
+    except (runner.SpiceError, frontend.SearchError, ValueError) as error:
         print(f"model.py: {error}", file=sys.stderr)
         return 1
     return 0

@@ -4,6 +4,7 @@
 import ctypes
 import ctypes.util
 import os
+import re
 import subprocess
 import threading
 from pathlib import Path
@@ -35,6 +36,14 @@ def batch(text, folder, name):
     if result.returncode != 0 or "Error" in log or "Unable to open" in log:
         raise SpiceError(f"ngspice failed on {folder / name}.sp")
     return log
+
+
+def figure(log, name):
+    """The number printed as `name = value` at the start of a line of a log."""
+    match = re.search(rf"^{name}\s*=\s*(\S+)", log, re.M)
+    if not match:
+        raise SpiceError(f"no {name} in the log")
+    return float(match.group(1))
 
 
 # ----------------------------------------------------------------------------

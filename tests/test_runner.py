@@ -74,3 +74,18 @@ def test_broken_deck_fails(tmp_path):
     result = run(BROKEN, tmp_path)
     assert result.returncode == 0, result.stderr
     assert result.stdout.startswith("failed:")
+
+
+def test_figure_reads_a_printed_value_and_fails_without_one():
+    sys.path.insert(0, str(ROOT / "benches"))
+    import runner
+
+    log = "Note: start\npower_mw = 6.4413\npower_clock_mw = 1.96e+00\n"
+    assert runner.figure(log, "power_mw") == 6.4413
+    assert runner.figure(log, "power_clock_mw") == 1.96
+    for garbled in ("", "power_mw is 6.4\n", "  x power_mw = 6.4\n"):
+        try:
+            runner.figure(garbled, "power_mw")
+        except runner.SpiceError:
+            continue
+        raise AssertionError(f"read a figure from {garbled!r}")
