@@ -6,7 +6,8 @@
 * rising CLK edge. About 60 s of CPU at each corner.
 
 .include cells/comparator_array.spice
-.csparam vdd={vdd}
+.include $ROOT/benches/conditions.spice
+.csparam vdd={vdd} first_edge={first_edge} period={period}
 
 * ----------------------------------------------------------------------------
 * Supplies, clock_buffer alone on VDD
@@ -17,8 +18,8 @@ VDDA  vdda  0     {vdd}
 * ----------------------------------------------------------------------------
 * Bench clock and block
 * ----------------------------------------------------------------------------
-VCK   clks  0     pulse(0 {vdd} 0.5n 50p 50p 2.45n 5n)
-RCK   clks  clk   50
+VCK   clks  0     pulse(0 {vdd} {first_edge} {clock_edge} {clock_edge} {clock_high} {period})
+RCK   clks  clk   {r_clk}
 XCB   clk ph1e ph1e_b ph1 ph1_b ph2 ph2_b clkc clkd vdd 0 clock_buffer
 
 * ----------------------------------------------------------------------------
@@ -52,8 +53,8 @@ XW2B  ph2_b   0   cparasitic c=50f
 * encoder input register
 XLD   clkd    0   cparasitic c=20f
 
-* comparator array, signal nets held at 0.9 V
-VCM   cms   0     0.9
+* comparator array, signal nets held at VCM
+VCM   cms   0     {vcm}
 RSP   cms   sp    50
 RSN   cms   sn    50
 RRP   cms   rp    50
@@ -67,7 +68,8 @@ XCA   sp sn rp rn cm clkc
 .control
 option method=gear reltol=1e-4
 save v(clk) v(ph1e) v(ph1e_b) v(ph1) v(ph1_b) v(ph2) v(ph2_b) v(clkc) v(clkd) i(vdd)
-tran 2p 16n
+let stop = first_edge + 3*period + 0.5n
+tran 2p $&stop
 let half  = vdd/2
 let p10   = 0.1*vdd
 let p20   = 0.2*vdd
@@ -139,7 +141,9 @@ foreach node ph1e ph1e_b ph1 ph1_b ph2 ph2_b clkc clkd
 end
 
 * supply power over two cycles, mW
-meas tran supply avg i(vdd) from=5.525n to=15.525n
+let from = first_edge + period + 25p
+let to = from + 2*period
+meas tran supply avg i(vdd) from=$&from to=$&to
 let power_mw = -supply*vdd*1e3
 print power_mw
 .endc

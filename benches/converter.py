@@ -69,8 +69,7 @@ def deck(samples, header, netlist):
 VDDCK vddck 0     {{vdd}}
 VDDA  vdda  0     {{vdd}}
 VDDL  vddl  0     {{vdd}}
-VCK   clks  0     pulse(0 {{vdd}} {FIRST_EDGE:.3e} 50p 50p 2.45n 5n)
-RCK   clks  clk   50
+{frontend.CLOCK}
 VRST  rsts  0     pwl(0 0 {FIRST_EDGE + 1.5 * PERIOD:.4e} 0 {FIRST_EDGE + 1.5 * PERIOD + 50e-12:.4e} {{vdd}})
 RRST  rsts  rst_n 50
 

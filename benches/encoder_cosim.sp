@@ -29,12 +29,14 @@ encoder_cosim: encoder RTL in d_cosim between analog thermometer patterns and D
 *  10    011111111111111   14
 *  11    000000000001111    4
 
+.include $ROOT/benches/conditions.spice
+
 * ----------------------------------------------------------------------------
 * Supply, clock and reset
 * ----------------------------------------------------------------------------
 VVDD  VDD  0    {vdd}
-VCLK  SCLK 0    PULSE(0 {vdd} 5n 50p 50p 2.45n 5n)
-RCLK  SCLK CLK  50
+VCLK  SCLK 0    PULSE(0 {vdd} {period} {clock_edge} {clock_edge} {clock_high} {period})
+RCLK  SCLK CLK  {r_clk}
 VRST  SRST 0    PWL(0 0 3.5n 0 3.55n {vdd})
 RRST  SRST RST_N 50
 

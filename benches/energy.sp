@@ -6,14 +6,14 @@
 * average over the last eight. About 70 s of CPU at tt.
 
 .include cells/comparator_array.spice
-.param vcm=0.9 vref=0.35
-.csparam vdd={vdd}
+.include $ROOT/benches/conditions.spice
+.csparam vdd={vdd} period={period} first_edge={first_edge}
 
 * supplies: the array alone on VDDA
 VDDA  vdda  0     {vdd}
 VDDL  vddl  0     {vdd}
-VCK   clks  0     pulse(0 {vdd} 1n 50p 50p 2.45n 5n)
-RCK   clks  clkc  50
+VCK   clks  0     pulse(0 {vdd} {first_edge} {clock_edge} {clock_edge} {clock_high} {period})
+RCK   clks  clkc  {r_clk}
 
 * held inputs through 50 ohm, with the hold capacitance of each net
 VIN   vin   0     pwl(0 0.025 9.5n 0.025 9.6n -0.175 14.5n -0.175 14.6n 0.125
@@ -60,9 +60,11 @@ XSR15 t15p t15n q15 vddl 0 sr_latch
 .control
 option method=gear reltol=1e-4
 save i(vdda)
-tran 10p 51n
-meas tran current avg i(vdda) from=11n to=51n
-let fj_per_comparison = -current*vdd*5e-9/15*1e15
+let from = first_edge + 2*period
+let to = first_edge + 10*period
+tran 10p $&to
+meas tran current avg i(vdda) from=$&from to=$&to
+let fj_per_comparison = -current*vdd*period/15*1e15
 print fj_per_comparison
 .endc
 .end

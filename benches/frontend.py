@@ -6,17 +6,20 @@ from pathlib import Path
 
 import numpy as np
 
+import conditions
 import runner
 
 ROOT = Path(__file__).resolve().parent.parent
+CONDITIONS = conditions.read()
 CELLS = range(1, 16)
 LSB = 0.05
-PERIOD = 5e-9
-FIRST_EDGE = 1e-9
+PERIOD = CONDITIONS["period"]
+FIRST_EDGE = CONDITIONS["first_edge"]
 MOVE = 3.1e-9              # input moves this long after its cycle's clock edge
 EDGE = 0.1e-9              # input edge
-VCMI = 0.7
-REFERENCE = 0.35
+VCMI = CONDITIONS["vcmi"]
+CM_ERROR = CONDITIONS["cm_error"]
+REFERENCE = CONDITIONS["vref"]
 FINAL = 0.5e-3             # probes either side of an estimate
 WINDOW = 2 * FINAL         # widest bracket of real decisions that is reported
 SLACK = 1e-9               # rounding allowance on a bracket's width
@@ -75,20 +78,35 @@ def input_pwl(levels, sign, common=VCMI):
     return " ".join(f"{time:.4e} {value:.6f}" for time, value in points)
 
 
+CLOCK = """.include {file}
+VCK   clks  0     pulse(0 {{vdd}} {{first_edge}} {{clock_edge}} {{clock_edge}} {{clock_high}} {{period}})
+RCK   clks  clk   {{r_clk}}""".format(file=conditions.FILE)
+
+
 def sources(positive, negative):
-    """Input and reference sources behind the impedances that the datasheet requires."""
+    """Input and reference sources behind the impedances of the conditions file, which
+    CLOCK includes."""
     return f"""VINP  vinps 0     {positive}
 VINN  vinns 0     {negative}
-RINP  vinps vinp  25
-RINN  vinns vinn  25
-VCMI  vcmis 0     {VCMI}
-VREP  refps 0     {REFERENCE}
+RINP  vinps vinp  {{r_in}}
+RINN  vinns vinn  {{r_in}}
+VCMI  vcmis 0     {{vcmi}}
+VREP  refps 0     {{vref}}
 VREN  refns 0     0
-VCM   vcms  0     0.9
-RCMI  vcmis vcmi  7
-RREP  refps refp  50
-RREN  refns refn  17
-RCM   vcms  vcm   50"""
+VCM   vcms  0     {{vcm}}
+RCMI  vcmis vcmi  {{r_vcmi}}
+RREP  refps refp  {{r_refp}}
+RREN  refns refn  {{r_refn}}
+RCM   vcms  vcm   {{r_vcm}}"""
+
+
+def input_common(seed):
+    """Input common mode of a run: VCMI at the nominal point (no seed), and for a
+    mismatch sample CM_ERROR above VCMI with an odd seed and below it with an even
+    one, so that the samples hold both ends of the range alike."""
+    if seed == "":
+        return VCMI
+    return VCMI + (CM_ERROR if int(seed) % 2 else -CM_ERROR)
 
 
 def environment():
@@ -115,8 +133,7 @@ def probe_deck(header, netlist, cycles=CYCLES, title="flash4 front end, threshol
 
 * supply and clock
 VDD   vdd   0     {{vdd}}
-VCK   clks  0     pulse(0 {{vdd}} {FIRST_EDGE:.3e} 50p 50p 2.45n 5n)
-RCK   clks  clk   50
+{CLOCK}
 
 * input from the search, references
 {sources("dc 0 external", "dc 0 external")}
@@ -415,8 +432,8 @@ class Search:
     The sixteen mid-codes then bracket each threshold, from the outside in,
     with a filler before each new magnitude. Each later probe is placed from
     the time at which the comparator's outputs split in the cycles so far
-    (see plan), with a bisection wherever two probes have not halved the
-    bracket. The crossing times only place probes, decisions
+    (see plan), with a step out from the nearer end wherever two probes have
+    not halved the bracket. The crossing times only place probes, decisions
     alone move the ends, and a threshold is reported as the edge of its 1 mV
     window farther from ideal.
 
@@ -442,6 +459,7 @@ class Search:
         self.taus = []
         self.probed = {k: [] for k in CELLS}
         self.widths = {k: [] for k in CELLS}
+        self.steps = {k: 0 for k in CELLS}
 
     @property
     def cycles(self):
@@ -467,15 +485,24 @@ class Search:
         the comparator's decisions so far by regeneration. Within WINDOW of a
         bracket end the probe closes the window on that end; elsewhere it lies
         FINAL beyond the estimate, on the side nearer its end. Where two probes
-        have not halved the bracket, the next one bisects it.
+        have not halved the bracket, the next one steps from the end nearer the
+        estimate by WINDOW, doubling each time, and at most to the middle.
         """
         ends = self.ends[k]
         low, high = ends["low"][0], ends["high"][0]
         widths = self.widths[k]
-        slow = len(widths) >= 2 and high - low > widths[-2] / 2
-        if high - low <= 2 * WINDOW + SLACK or slow:
+        if high - low <= 2 * WINDOW + SLACK:
             return (low + high) / 2, 0
         estimate = regeneration_estimate(self.points[k], low, high, self.tau)
+        if len(widths) >= 2 and high - low > widths[-2] / 2:
+            # A probe that just missed leaves one end near the threshold and the
+            # other far, so step out from the near end rather than bisect.
+            self.steps[k] += 1
+            step = WINDOW * 2 ** (self.steps[k] - 1)
+            middle = (low + high) / 2
+            if estimate < middle:
+                return min(low + step, middle), 0
+            return max(high - step, middle), 0
         if estimate - low < WINDOW:
             return low + WINDOW, 1
         if high - estimate < WINDOW:
@@ -617,11 +644,12 @@ class Stimulus:
         return self.common + sign * self.differential(time) / 2
 
 
-def run_search(header, netlist, folder, vdd, name="probes"):
-    """The Search on the front end in one transient of ngspice's shared library."""
+def run_search(header, netlist, folder, vdd, name="probes", common=VCMI):
+    """The Search on the front end in one transient of ngspice's shared library, the
+    input at the common mode given."""
     state = Search()
     reader = CycleReader(vdd)
-    stimulus = Stimulus(state.next_level())
+    stimulus = Stimulus(state.next_level(), common)
     done = []
 
     def point(time, values):

@@ -5,22 +5,23 @@
 import math
 from pathlib import Path
 
+import conditions
 from held_gates import held_net, row
 
+CONDITIONS = conditions.read()
 CELLS = range(1, 16)
-VCM = 0.9
-VREF = 0.35
+VCM = CONDITIONS["vcm"]
 LSB = 0.05
 BRACKET = 0.05           # search either side of the ideal threshold
 RESOLUTION = 0.1e-3      # widest final bracket
 STEPS = math.ceil(math.log2(2 * BRACKET / RESOLUTION))
 OVERDRIVE = 0.005
 TIMED_CYCLES = 8
-FIRST_EDGE = "2.5n"      # a full track phase from the operating point
-PERIOD = 5e-9
+DELAY = 1.5e-9           # a full track phase from the operating point
+PERIOD = CONDITIONS["period"]
 WARM_UP = 2              # cycles at the same input ahead of the measured one
 MEASURED = WARM_UP + 1
-STOP = f"{5.6 + WARM_UP * PERIOD * 1e9:g}n"   # CLKC falls near 5.3 ns at ss
+STOP = f"{(CONDITIONS['first_edge'] + DELAY + WARM_UP * PERIOD) * 1e9 + 3.1:g}n"   # CLKC falls near 5.3 ns at ss
 MARGIN = 50e-12          # decision read this long before CLKC falls
 CPU_NOTE = "About 11 min of CPU at ss, at 0 C and at 85 C alike."
 
@@ -212,14 +213,15 @@ def deck():
         "* and a losing output that crosses VDD/2 before CLKC falls voids the run.",
         f"* {CPU_NOTE}",
         "",
-        f".param vcm={VCM} vref={VREF}",
+        f".include $ROOT/benches/conditions.spice",
         ".csparam vdd={vdd}",
     ]
     lines += ruled("Supply and clocks")
     lines += [
         row("VDD", "vdd", "0", "{vdd}"),
-        row("VCK", "clks", "0", f"pulse(0 {{vdd}} {FIRST_EDGE} 50p 50p 2.45n 5n)"),
-        row("RCK", "clks", "clk", "50"),
+        row("VCK", "clks", "0", f"pulse(0 {{vdd}} {{first_edge+{DELAY * 1e9:g}n}} {{clock_edge}} "
+            "{clock_edge} {clock_high} {period})"),
+        row("RCK", "clks", "clk", "{r_clk}"),
         "XCB      clk ph1e ph1e_b ph1 ph1_b ph2 ph2_b clkc clkd vdd 0 clock_buffer",
         "",
         "* track-and-hold phases that drive nothing here, lumped as its switch gates",

@@ -53,8 +53,7 @@ def gain_deck(header, netlist):
 .include {ROOT}/cells/comparator_array.spice
 .csparam vdd={{vdd}}
 VDD   vdd   0     {{vdd}}
-VCK   clks  0     pulse(0 {{vdd}} {frontend.FIRST_EDGE:.3e} 50p 50p 2.45n 5n)
-RCK   clks  clk   50
+{frontend.CLOCK}
 {frontend.sources(f'pwl({positive})', f'pwl({negative})')}
 XCK   clk ph1e ph1e_b ph1 ph1_b ph2 ph2_b clkc clkd vdd 0 clock_buffer
 XTH   vinp vinn vcmi refp refn vcm ph1e ph1e_b ph1 ph1_b ph2 ph2_b sp sn rp rn cm vdd 0 track_hold
@@ -106,8 +105,7 @@ def held_deck(levels, header, netlist, hold):
 .include {ROOT}/cells/comparator_array.spice
 .csparam vdd={{vdd}}
 VDD   vdd   0     {{vdd}}
-VCK   clks  0     pulse(0 {{vdd}} {frontend.FIRST_EDGE:.3e} 50p 50p 2.45n 5n)
-RCK   clks  clk   50
+{frontend.CLOCK}
 XCK   clk ph1e ph1e_b ph1 ph1_b ph2 ph2_b clkc clkd vdd 0 clock_buffer
 VSP   sps   0     pwl({positive})
 VSN   sns   0     pwl({negative})
@@ -142,7 +140,8 @@ def main():
                 ["signal_gain", "memory", "signal_offset", "reference_gain", "signal_common",
                  "reference_common", "idle_common"]}
 
-        noise_deck = (ROOT / "benches" / "noise.sp").read_text().splitlines()
+        noise_deck = (ROOT / "benches" / "noise.sp").read_text().replace("$ROOT", str(ROOT))
+        noise_deck = noise_deck.splitlines()
         log = runner.batch("\n".join([noise_deck[0], f".include {header}", f".include {netlist}"]
                                       + noise_deck[1:]), folder, "noise")
         noise = runner.figure(log, "vn_mv") * 1e-3

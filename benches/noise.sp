@@ -12,14 +12,15 @@
 * The input spectrum is weighted by sinc^2(pi f T), the response of an
 * integrate-and-dump window. The second stage is left out. About 3 s of CPU.
 
-.param vcm=0.9 vref=0.35 drop=0.6
+.include $ROOT/benches/conditions.spice
+.param drop=0.6
 .csparam vdd={vdd}
 .csparam drop={drop}
 
 * supply and clock
 VDD   vdd   0     {vdd}
-VCK   clks  0     pulse(0 {vdd} 1n 50p 50p 2.45n 5n)
-RCK   clks  clk   50
+VCK   clks  0     pulse(0 {vdd} {first_edge} {clock_edge} {clock_edge} {clock_high} {period})
+RCK   clks  clk   {r_clk}
 
 * differential input at the threshold of comparator 15
 VIN   vin   0     dc 0.35 ac 1

@@ -10,13 +10,14 @@
 * searches still end on the two edges of the band. vos_mv is their mean and
 * hysteresis_mv their difference. About 19 s of CPU a sample at tt and at ss.
 
-.param vcm=0.9 vref=0.35 vin=0.35 stored=0
-.csparam vdd={vdd}
+.include $ROOT/benches/conditions.spice
+.param vin=0.35 stored=0
+.csparam vdd={vdd} vcm={vcm} vref={vref} period={period} first_edge={first_edge}
 
 * supply and clock
 VDD   vdd   0     {vdd}
-VCK   clks  0     pulse(0 {vdd} 1n 50p 50p 2.45n 5n)
-RCK   clks  clk   50
+VCK   clks  0     pulse(0 {vdd} {first_edge} {clock_edge} {clock_edge} {clock_high} {period})
+RCK   clks  clk   {r_clk}
 
 * held inputs: 50 ohm source and 7 units of hold capacitance on each net
 VSP   sps   0     {vcm+vin/2}
@@ -39,6 +40,9 @@ XSR   outp outn q vdd 0 sr_latch
 
 .control
 option method=gear reltol=1e-4
+* the third evaluation, read 0.05 ns before the end of the run
+let stop = first_edge + 2*period + 2.4n
+let reading = stop - 0.05n
 save v(outp) v(outn)
 let found = vector(2)
 let state = 0
@@ -49,13 +53,13 @@ repeat 2
   let high = 0.05
   repeat 13
     let middle = (low + high)/2
-    let positive = 0.9 + (0.35 + middle)/2
-    let negative = 0.9 - (0.35 + middle)/2
+    let positive = vcm + (vref + middle)/2
+    let negative = vcm - (vref + middle)/2
     alter vsp dc = $&positive
     alter vsn dc = $&negative
-    tran 10p 13.4n
+    tran 10p $&stop
     let difference = v(outn) - v(outp)
-    meas tran imbalance find difference at=13.35n
+    meas tran imbalance find difference at=$&reading
     if imbalance > 0
       let high = middle
     else

@@ -738,3 +738,24 @@ at the CLKC edge by 1 mV at tt and ss and 9 mV at ff, against item 20, and
 the power row already fails. The track switches' turn-off, and the VCMI dip
 that their channel charge causes, must be faster before the wider switches
 can be used.
+
+23. Threshold search bisected after a near miss
+-----------------------------------------------
+
+At the ss nominal point the search took 102 cycles (60 probes, 17 fillers,
+373 s of CPU), four probes a comparator on average. Its probe placement
+assumes that the crossing time t = t0 - tau ln|v - T| has one intercept on
+both sides of the threshold, but the recorded crossings of that run show
+intercepts that differ by about 90 ps between the sides, so a first probe
+often lands 1 to 4 mV short of the threshold, on the side it aimed past.
+Two probes then fail to halve a bracket whose far end is still a mid-code
+25 mV away, and the search bisected that bracket, which spends a probe (and
+often its mirror filler) far from the threshold.
+
+Such a bracket is now closed from its near end: a step of 1 mV from the end
+nearer the estimate, doubling at each further miss and never past the
+middle. A replay of the recorded crossings with 20 random sets of 6 mV
+threshold shifts (exploration, a throwaway script outside the repository)
+gave 110 to 102 cycles a sample at ss and no change at ff (95). The
+thresholds bench at the ss nominal point then took 85 cycles (9 fillers,
+306 s of CPU) and gave the same thresholds within their 1 mV windows.

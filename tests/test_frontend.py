@@ -149,7 +149,7 @@ def test_hidden_latch_offset_is_bounded_by_decisions():
     assert -6.5 <= error[14] <= -5.5
 
 
-def test_wrong_estimates_fall_back_to_bisection():
+def test_wrong_estimates_still_close_the_window():
     # imbalances that never reach LIMIT leave no crossing times to estimate from
     thresholds = ideal_thresholds({4: 0.011})
     cycle = synthetic(thresholds, swing=0.004)
@@ -360,13 +360,23 @@ def test_missing_probe_file_fails(tmp_path):
 # ----------------------------------------------------------------------------
 # Bench
 # ----------------------------------------------------------------------------
-def bench_output(monkeypatch, capsys, tmp_path, cycle):
-    """Exit code and `name = value` lines of thresholds.py on a synthetic front end."""
+def bench_output(monkeypatch, capsys, tmp_path, cycle, seed="7", commons=None):
+    """Exit code and `name = value` lines of thresholds.py on a synthetic front end;
+    commons collects the input common mode of each search."""
     for name, value in {"SIGNOFF_HEADER": "corner.lib", "SIGNOFF_NETLIST": "flash4.spice",
-                        "SIGNOFF_DIR": str(tmp_path), "SIGNOFF_VDD": str(VDD)}.items():
-        monkeypatch.setenv(name, value)
-    monkeypatch.setattr(frontend, "run_search",
-                        lambda header, netlist, folder, vdd: (frontend.search(cycle), 0))
+                        "SIGNOFF_DIR": str(tmp_path), "SIGNOFF_VDD": str(VDD),
+                        "SIGNOFF_SEED": seed}.items():
+        if value is None:
+            monkeypatch.delenv(name, raising=False)
+        else:
+            monkeypatch.setenv(name, value)
+    commons = [] if commons is None else commons
+
+    def run_search(header, netlist, folder, vdd, common):
+        commons.append(common)
+        return frontend.search(cycle), 0
+
+    monkeypatch.setattr(frontend, "run_search", run_search)
     code = bench.main()
     lines = capsys.readouterr().out.splitlines()
     return code, dict(line.split(" = ") for line in lines)
@@ -378,11 +388,28 @@ def test_bench_prints_errors_and_cycles(monkeypatch, capsys, tmp_path):
     code, figures = bench_output(monkeypatch, capsys, tmp_path, cycle)
     assert code == 0
     assert list(figures) == [f"error_{k:02d}_mv" for k in frontend.CELLS] + [
-        "cycles", "fillers", "surprises", "late_moves"]
+        "input_cm_offset_mv", "cycles", "fillers", "surprises", "late_moves"]
     assert int(figures["cycles"]) == len(cycle.levels)
     assert 6.2 <= float(figures["error_05_mv"]) <= 7.2
     assert -7.2 <= float(figures["error_11_mv"]) <= -6.2
     assert 11.0 <= float(figures["error_04_mv"]) <= 12.0
+
+
+@pytest.mark.parametrize("seed, offset", [("3", 3.0), ("24", -3.0), ("", 0.0)])
+def test_input_common_mode_follows_the_seed(monkeypatch, capsys, tmp_path, seed, offset):
+    commons = []
+    code, figures = bench_output(monkeypatch, capsys, tmp_path, synthetic(ideal_thresholds()),
+                                 seed=seed, commons=commons)
+    assert code == 0
+    assert commons == [pytest.approx(frontend.VCMI + offset * 1e-3, abs=1e-12)]
+    assert float(figures["input_cm_offset_mv"]) == offset
+
+
+@pytest.mark.parametrize("seed", [None, "one"])
+def test_bench_fails_without_a_seed(monkeypatch, capsys, tmp_path, seed):
+    code, figures = bench_output(monkeypatch, capsys, tmp_path, synthetic(ideal_thresholds()),
+                                 seed=seed)
+    assert code == 1 and figures == {}
 
 
 def test_bench_fails_where_a_bracket_stays_open(monkeypatch, capsys, tmp_path):
