@@ -5,7 +5,7 @@ PYTHON  ?= python3
 SIGNOFF ?= signoff
 CONFIG  := signoff/flash4.toml
 
-.PHONY: all generated encoder test signoff check bench conversion corners clean
+.PHONY: all generated encoder test signoff check bench conversion corners crossings clean
 
 BENCH   ?= ramp64
 CORNER  ?= tt
@@ -56,6 +56,12 @@ conversion:
 corners: all
 	$(SIGNOFF) sim $(CONFIG) thresholds model --corner tt,ss,ff --samples 24 \
 	    --out build/signoff/corners
+
+# ----------------------------------------------------------------------------
+# Shortest block benches at the crossings of the ranges, outside CI
+# ----------------------------------------------------------------------------
+crossings: all
+	SIGNOFF=$(SIGNOFF) bash benches/crossings.sh
 
 clean:
 	rm -rf build
