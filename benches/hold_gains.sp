@@ -5,7 +5,7 @@
 * The levels follow the gain deck of the model bench, so that these figures
 * are the model's own track-and-hold parameters. Six cycles at -0.3, -0.3,
 * +0.3, +0.3, -0.3 and -0.3 V, read in the last four, so that each level is
-* held once after either level. About 2 min of CPU at tt.
+* held once after either level. About 25 s of CPU at tt, 30 s at ss and ff.
 
 .include cells/comparator_array.spice
 .csparam vdd={vdd}
@@ -77,16 +77,16 @@ let before3 = edge3 - 20p
 let before4 = edge4 - 20p
 let before5 = edge5 - 20p
 let before6 = edge6 - 20p
-let held_signal = v(sp) - v(sn)
+let held_signal    = v(sp) - v(sn)
 let held_reference = v(rp) - v(rn)
-meas tran s3 find held_signal at=$&before3
-meas tran s4 find held_signal at=$&before4
-meas tran s5 find held_signal at=$&before5
-meas tran s6 find held_signal at=$&before6
-meas tran r3 find held_reference  at=$&before3
-meas tran r4 find held_reference  at=$&before4
-meas tran r5 find held_reference  at=$&before5
-meas tran r6 find held_reference  at=$&before6
+meas tran s3 find held_signal    at=$&before3
+meas tran s4 find held_signal    at=$&before4
+meas tran s5 find held_signal    at=$&before5
+meas tran s6 find held_signal    at=$&before6
+meas tran r3 find held_reference at=$&before3
+meas tran r4 find held_reference at=$&before4
+meas tran r5 find held_reference at=$&before5
+meas tran r6 find held_reference at=$&before6
 
 * ============================================================================
 * Same nets 0.3 ns into evaluation, after the tails' kick
@@ -95,14 +95,14 @@ let after3 = edge3 + 0.3n
 let after4 = edge4 + 0.3n
 let after5 = edge5 + 0.3n
 let after6 = edge6 + 0.3n
-meas tran k3 find held_signal at=$&after3
-meas tran k4 find held_signal at=$&after4
-meas tran k5 find held_signal at=$&after5
-meas tran k6 find held_signal at=$&after6
-meas tran q3 find held_reference  at=$&after3
-meas tran q4 find held_reference  at=$&after4
-meas tran q5 find held_reference  at=$&after5
-meas tran q6 find held_reference  at=$&after6
+meas tran k3 find held_signal    at=$&after3
+meas tran k4 find held_signal    at=$&after4
+meas tran k5 find held_signal    at=$&after5
+meas tran k6 find held_signal    at=$&after6
+meas tran q3 find held_reference at=$&after3
+meas tran q4 find held_reference at=$&after4
+meas tran q5 find held_reference at=$&after5
+meas tran q6 find held_reference at=$&after6
 
 * ============================================================================
 * Gains, their ratio and the previous-sample coefficient
@@ -118,9 +118,9 @@ let kicked_signal_gain    = (k3 - k5 + k4 - k6)/1.2
 let kicked_reference_gain = (q3 + q4 + q5 + q6)/4/0.35
 let kicked_ratio_pct      = (kicked_signal_gain/kicked_reference_gain - 1)*100
 
-* Transition 15 lies where the held signal equals the held reference, so a
-* ratio of the gains moves it by 350 mV times the ratio less one at the
-* converter input, and the inner transitions in proportion.
+* Transition 15 lies where the held signal equals the held reference, so it
+* sits at 350 mV times the reference gain over the signal gain at the
+* converter input, and the inner transitions move in proportion.
 let edge_error_mv = (kicked_reference_gain/kicked_signal_gain - 1)*350
 
 print signal_gain reference_gain gain_ratio_pct memory_pct
