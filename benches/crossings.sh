@@ -17,7 +17,7 @@ TIMEFORMAT='%U s of CPU in ngspice and signoff, %R s elapsed'
 {
   echo "flash4 crossings record"
   echo "Written by benches/crossings.sh (make crossings), not by hand."
-  echo "Commit $(git rev-parse --short HEAD)$(git diff --quiet HEAD -- cells benches signoff || echo ', with local changes'), finished $(date -u '+%Y-%m-%d %H:%M UTC')."
+  echo "Commit $(git rev-parse --short HEAD)$(git diff --quiet HEAD -- cells benches signoff || echo ', with local changes'), started $(date -u '+%Y-%m-%d %H:%M UTC')."
   echo "Schematic netlists with estimated wiring, nominal point, no mismatch."
   echo "Benches: $BENCHES. Corners are defined in $CONFIG."
   echo
