@@ -8,31 +8,32 @@
 * held once after either level. About 25 s of CPU at tt, 30 s at ss and ff.
 
 .include cells/comparator_array.spice
+.include $ROOT/benches/conditions.spice
 .csparam vdd={vdd}
 
 * ----------------------------------------------------------------------------
 * Supply and bench clock
 * ----------------------------------------------------------------------------
 VDD   vdd   0     {vdd}
-VCK   clks  0     pulse(0 {vdd} 1n 50p 50p 2.45n 5n)
-RCK   clks  clk   50
+VCK   clks  0     pulse(0 {vdd} {first_edge} {clock_edge} {clock_edge} {clock_high} {period})
+RCK   clks  clk   {r_clk}
 
 * ----------------------------------------------------------------------------
-* Analog inputs, datasheet impedances
+* Analog inputs, impedances of the conditions file
 * ----------------------------------------------------------------------------
 * The input moves 3.1 ns after its cycle's clock edge, in track.
-VINP  vinps 0     pwl(0 0.55 9.1n 0.55 9.2n 0.85 19.1n 0.85 19.2n 0.55)
-VINN  vinns 0     pwl(0 0.85 9.1n 0.85 9.2n 0.55 19.1n 0.55 19.2n 0.85)
-RINP  vinps vinp  25
-RINN  vinns vinn  25
-VCMI  vcmis 0     0.7
-VREP  refps 0     0.35
+VINP  vinps 0     pwl(0 {vcmi-0.15} 9.1n {vcmi-0.15} 9.2n {vcmi+0.15} 19.1n {vcmi+0.15} 19.2n {vcmi-0.15})
+VINN  vinns 0     pwl(0 {vcmi+0.15} 9.1n {vcmi+0.15} 9.2n {vcmi-0.15} 19.1n {vcmi-0.15} 19.2n {vcmi+0.15})
+RINP  vinps vinp  {r_in}
+RINN  vinns vinn  {r_in}
+VCMI  vcmis 0     {vcmi}
+VREP  refps 0     {vref}
 VREN  refns 0     0
-VCM   vcms  0     0.9
-RCMI  vcmis vcmi  7
-RREP  refps refp  50
-RREN  refns refn  17
-RCM   vcms  vcm   50
+VCM   vcms  0     {vcm}
+RCMI  vcmis vcmi  {r_vcmi}
+RREP  refps refp  {r_refp}
+RREN  refns refn  {r_refn}
+RCM   vcms  vcm   {r_vcm}
 
 * ----------------------------------------------------------------------------
 * Clock buffer, track-and-hold, array and latches
