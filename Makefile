@@ -5,12 +5,12 @@ PYTHON  ?= python3
 SIGNOFF ?= signoff
 CONFIG  := signoff/flash4.toml
 
-.PHONY: all generated encoder test signoff check bench conversion corners clean
+.PHONY: all generated encoder layout test signoff check bench conversion corners clean
 
 BENCH   ?= ramp64
 CORNER  ?= tt
 
-all: generated encoder
+all: generated encoder layout
 
 # ----------------------------------------------------------------------------
 # Generated sources, rebuilt and compared with the committed copies
@@ -29,6 +29,14 @@ encoder: build/encoder/encoder_cosim.vvp
 build/encoder/encoder_cosim.vvp: rtl/encoder_cosim.sv rtl/encoder.sv
 	mkdir -p build/encoder
 	iverilog -g2012 -s encoder_cosim -o $@ rtl/encoder_cosim.sv rtl/encoder.sv
+
+# ----------------------------------------------------------------------------
+# Comparator and array layout (GDS is built, never committed)
+# ----------------------------------------------------------------------------
+layout: build/layout/comparator.gds
+
+build/layout/comparator.gds: layout/comparator.py
+	$(PYTHON) layout/comparator.py --out build/layout
 
 # ----------------------------------------------------------------------------
 # Tests and sign-off

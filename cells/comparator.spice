@@ -49,15 +49,8 @@ XPOP  OUTP XL   VDD  VDD  sg13_lv_pmos w=1u   l=0.13u
 XNON  OUTN XR   VSS  VSS  sg13_lv_nmos w=0.5u l=0.13u
 XPON  OUTN XR   VDD  VDD  sg13_lv_pmos w=1u   l=0.13u
 
-* estimated wiring
-XWDL  DL   VSS  cparasitic c=3f
-XWDR  DR   VSS  cparasitic c=3f
-XWCB  CLKB VSS  cparasitic c=1f
-XWLT  LT   VSS  cparasitic c=1f
-XWXL  XL   VSS  cparasitic c=1.5f
-XWXR  XR   VSS  cparasitic c=1.5f
-XWOP  OUTP VSS  cparasitic c=2f
-XWON  OUTN VSS  cparasitic c=2f
+* The cell is drawn (layout/comparator.py), so its wire loads come from the
+* extracted layout and no estimate is kept here.
 .ends comparator
 
 * ----------------------------------------------------------------------------
@@ -114,9 +107,4 @@ XRR5  DR   GR5  TAIL VSS  sg13_lv_nmos w=1u   l=2u
 XRR6  DR   GR6  TAIL VSS  sg13_lv_nmos w=1u   l=2u
 XRR7  DR   GR7  TAIL VSS  sg13_lv_nmos w=1u   l=2u
 
-* estimated wiring
-XWT   TAIL VSS  cparasitic c=2f
-XWKA  KA   VSS  cparasitic c=1f
-XWKB  KB   VSS  cparasitic c=1f
-XWKC  KC   VSS  cparasitic c=1f
 .ends comparator_input
