@@ -26,12 +26,6 @@ XC13 CLKC SP SN RN RN RN RN RN CM CM RP RP RP RP RP CM CM T13P T13N VDD VSS comp
 XC14 CLKC SP SN RN RN RN RN RN RN CM RP RP RP RP RP RP CM T14P T14N VDD VSS comparator
 XC15 CLKC SP SN RN RN RN RN RN RN RN RP RP RP RP RP RP RP T15P T15N VDD VSS comparator
 
-* estimated wiring
-* 0.7 fF a gate on every input net keeps the wire load ratiometric
-XWSP  SP   VSS  cparasitic c=74f
-XWSN  SN   VSS  cparasitic c=74f
-XWRP  RP   VSS  cparasitic c=39f
-XWRN  RN   VSS  cparasitic c=39f
-XWCM  CM   VSS  cparasitic c=69f
-XWCK  CLKC VSS  cparasitic c=60f
+* The array is drawn (layout/comparator.py), so its wire loads come from the
+* extracted layout and no estimate is kept here.
 .ends comparator_array

@@ -51,34 +51,45 @@ EDGE          = 0.40     # cell edge to the first Activ or lane
 # ----------------------------------------------------------------------------
 # Devices outside the input units: name, type, drain, gate, source, w, l, ng
 # ----------------------------------------------------------------------------
+# Each row is drawn mirror-symmetric: the left half as listed, the centre
+# devices, then the left half mirrored with every net swapped for its twin.
 DEVICES = {
-    "clamp": [
-        ("XKL1", "n", "TAIL", "DL",   "KA",  16.0, 0.13, 8),
-        ("XKR1", "n", "KA",   "DR",   "KB",  16.0, 0.13, 8),
-        ("XMT",  "n", "KB",   "CLK",  "VSS",  4.0, 0.13, 2),
-        ("XKL2", "n", "KC",   "DL",   "KB",  16.0, 0.13, 8),
-        ("XKR2", "n", "TAIL", "DR",   "KC",  16.0, 0.13, 8),
-    ],
-    "latch": [
-        ("XNOP", "n", "OUTP", "XL",   "VSS",  0.5, 0.13, 1),
-        ("XNL",  "n", "XL",   "XR",   "VSS",  1.0, 0.30, 1),
-        ("XNDL", "n", "XL",   "DL",   "VSS", 12.0, 0.60, 4),
-        ("XNCK", "n", "CLKB", "CLK",  "VSS",  1.0, 0.13, 1),
-        ("XNDR", "n", "XR",   "DR",   "VSS", 12.0, 0.60, 4),
-        ("XNR",  "n", "XR",   "XL",   "VSS",  1.0, 0.30, 1),
-        ("XNON", "n", "OUTN", "XR",   "VSS",  0.5, 0.13, 1),
-    ],
-    "pmos": [
-        ("XPOP", "p", "OUTP", "XL",   "VDD",  1.0, 0.13, 1),
-        ("XPDL", "p", "DL",   "CLK",  "VDD",  3.0, 0.13, 1),
-        ("XPL",  "p", "XL",   "XR",   "LT",   6.0, 0.40, 2),
-        ("XPT",  "p", "LT",   "CLKB", "VDD", 24.0, 0.13, 8),
-        ("XPCK", "p", "CLKB", "CLK",  "VDD",  2.0, 0.13, 1),
-        ("XPR",  "p", "XR",   "XL",   "LT",   6.0, 0.40, 2),
-        ("XPDR", "p", "DR",   "CLK",  "VDD",  3.0, 0.13, 1),
-        ("XPON", "p", "OUTN", "XR",   "VDD",  1.0, 0.13, 1),
-    ],
+    "clamp": {
+        "left":   [("XKL1", "n", "TAIL", "DL",   "KA",  16.0, 0.13, 8),
+                   ("XKR1", "n", "KA",   "DR",   "KB",  16.0, 0.13, 8)],
+        "centre": [("XMT",  "n", "KB",   "CLK",  "VSS",  4.0, 0.13, 2)],
+    },
+    "latch": {
+        "left":   [("XNOP", "n", "OUTP", "XL",   "VSS",  0.5, 0.13, 1),
+                   ("XNL",  "n", "XL",   "XR",   "VSS",  1.0, 0.30, 1),
+                   ("XNDL", "n", "XL",   "DL",   "VSS", 12.0, 0.60, 4)],
+        "centre": [("XNCK", "n", "CLKB", "CLK",  "VSS",  1.0, 0.13, 1)],
+    },
+    "pmos": {
+        "left":   [("XPOP", "p", "OUTP", "XL",   "VDD",  1.0, 0.13, 1),
+                   ("XPDL", "p", "DL",   "CLK",  "VDD",  3.0, 0.13, 1),
+                   ("XPL",  "p", "XL",   "XR",   "LT",   6.0, 0.40, 2)],
+        "centre": [("XPT",  "p", "LT",   "CLKB", "VDD", 24.0, 0.13, 8),
+                   ("XPCK", "p", "CLKB", "CLK",  "VDD",  2.0, 0.13, 1)],
+    },
 }
+
+# twins across the mirror line; KA and KC sit in the two halves of the clamp
+TWINS = {"DL": "DR", "XL": "XR", "OUTP": "OUTN", "KA": "KC", "SP": "SN"}
+LEFT = set(TWINS)
+TWINS.update({right: left for left, right in TWINS.items()})
+NAMES = {"XKL1": "XKR2", "XKR1": "XKL2", "XNOP": "XNON", "XNL": "XNR", "XNDL": "XNDR",
+         "XPOP": "XPON", "XPDL": "XPDR", "XPL": "XPR"}
+
+
+def twin(net):
+    return TWINS.get(net, net)
+
+
+def mirrored(item):
+    name, kind, drain, gate, source, w, l, ng = item
+    return (NAMES[name], kind, twin(drain), twin(gate), twin(source), w, l, ng, True)
+
 
 # ----------------------------------------------------------------------------
 # Input units: four rows of seven, top row first
@@ -98,9 +109,10 @@ UNIT_W, UNIT_L = 1.0, 2.0
 
 # Metal3 tracks above the units, bottom first; RP, RN and CM are drawn by the
 # array and reached from each reference gate by one Via2
-GATE_TRACKS = ["VSS", "SP", "SN", "RP", "RN", "CM"]
+# (SP and SN each lie between a reference strap and CM, as RP and RN do)
+GATE_TRACKS = ["VSS", "RN", "SP", "CM", "SN", "RP"]
 STRAPS      = ["RP", "RN", "CM"]
-UNIT_TRACKS = ["TAIL", "DL", "DR", "VSS"]
+UNIT_TRACKS = [["DL", "TAIL", "DR", "VSS"], ["DR", "TAIL", "DL", "VSS"]]
 
 # nets that cross the cell from edge to edge, for abutment in the array
 SHARED = ["SP", "SN", "CLK", "VDD", "VSS"]
@@ -154,7 +166,7 @@ def mos_width(l, ng):
     return 2 * (CONTACT_ENC + CONTACT / 2) + ng * (l + 2 * CONTACT_GATE + CONTACT)
 
 
-def mos(cell, x0, y0, kind, drain, gate, source, w, l, ng):
+def mos(cell, x0, y0, kind, drain, gate, source, w, l, ng, flip=False):
     """Fingers side by side on one Activ, gates joined by a pad above it."""
     finger = w / ng
     width = mos_width(l, ng)
@@ -167,7 +179,8 @@ def mos(cell, x0, y0, kind, drain, gate, source, w, l, ng):
     first = x0 + CONTACT_ENC + CONTACT / 2
     for column in range(ng + 1):
         x = first + column * pitch
-        pins.append(Pin(source if column % 2 == 0 else drain, x, contact_column(cell, x, y0, finger), False))
+        outer = column % 2 == 0 if not flip else (ng - column) % 2 == 0
+        pins.append(Pin(source if outer else drain, x, contact_column(cell, x, y0, finger), False))
 
     # gate fingers and pad
     gates = [first + CONTACT / 2 + CONTACT_GATE + k * pitch for k in range(ng)]
@@ -215,27 +228,28 @@ def unit_rows():
                 gate = "SP" if code == "SL" else "SN"
             else:
                 gate = ("GL" if code[0] == "L" else "GR") + code[1:]
-            items.append((code, "n", drain, gate, "TAIL", UNIT_W, UNIT_L, 1))
+            # the lower rows are the upper ones turned about the centre, so their units face the other way
+            lower = index >= len(UNIT_ROWS) // 2
+            items.append((code, "n", drain, gate, "TAIL", UNIT_W, UNIT_L, 1) + ((True,) if lower else ()))
         items.append(("DUMMY", "n", "VSS", "VSS", "VSS", UNIT_W, UNIT_L, 1))
-        rows.append(Row(f"units{index}", "n", items, below=UNIT_TRACKS, above=GATE_TRACKS,
-                        gate_reach=GATE_TRACKS[-1]))
+        # and take DL and DR in the opposite order, to balance their neighbours
+        tracks = UNIT_TRACKS[lower]
+        rows.append(Row(f"units{index}", "n", items, below=tracks, above=GATE_TRACKS, gate_reach=GATE_TRACKS[-1]))
     return rows
 
 
 def all_rows():
-    return unit_rows()[::-1] + [
-        Row("clamp", "n", DEVICES["clamp"]),
-        Row("latch", "n", DEVICES["latch"]),
-        Row("pmos", "p", DEVICES["pmos"]),
-    ]
+    rows = unit_rows()[::-1]
+    for name, kind in (("clamp", "n"), ("latch", "n"), ("pmos", "p")):
+        left, centre = DEVICES[name]["left"], DEVICES[name]["centre"]
+        rows.append(Row(name, kind, left + centre + [mirrored(item) for item in reversed(left)]))
+    return rows
 
 
 def place(row):
-    """x of each device and tie in a row: ties at both ends, and mid-row in long n rows."""
+    """x of each device and tie in a row, ties at both ends."""
     tie = ("TIE", "n" if row.kind == "p" else "p", "VDD" if row.kind == "p" else "VSS")
     items = [tie] + list(row.items) + [tie]
-    if row.kind == "n" and row.name in ("clamp", "latch"):
-        items.insert(len(items) // 2, tie)
     x, placed = 0.0, []
     for item in items:
         placed.append((x, item))
@@ -246,7 +260,7 @@ def place(row):
 def channel_nets(row):
     below, above = set(), set()
     for item in row.items:
-        _, _, drain, gate, source, _, _, _ = item
+        _, _, drain, gate, source = item[:5]
         below |= {drain, source}
         if not gate.startswith(("GL", "GR")):
             above.add(gate)
@@ -259,10 +273,21 @@ def channel_nets(row):
 
 
 def order_tracks(nets, fixed):
+    """Shared nets, single nets, then each pair of twins between two VSS shields."""
     if fixed:
         return list(fixed)
     shared = [net for net in SHARED if net in nets]
-    return shared + sorted(net for net in nets if net not in shared)
+    singles = sorted(net for net in nets if net not in shared and net not in TWINS)
+    order = shared + singles
+    pairs = sorted(net for net in nets if net in TWINS and twin(net) in nets and net < twin(net))
+    for k, net in enumerate(pairs):
+        left, right = (net, twin(net)) if net in LEFT else (twin(net), net)
+        order += [f"VSS#{k}", left, right]
+    return order + ([f"VSS#{len(pairs)}"] if pairs else [])
+
+
+def base(name):
+    return name.split("#")[0]
 
 
 class Comparator:
@@ -281,40 +306,55 @@ class Comparator:
         placements = [place(row) for row in rows]
         nets = {row.name: channel_nets(row) for row in rows}
 
-        # spine lanes for nets in more than one channel
+        # Lanes at both sides: a left net and its twin at mirrored places, every
+        # other net in both, so that the cell stays mirror-symmetric.
         counts = {}
         for below, above in nets.values():
             for net in list(below) + list(above):
                 counts[net] = counts.get(net, 0) + 1
         spine = sorted((net for net, count in counts.items() if count > 1), key=lambda n: (n not in SHARED, n))
-        lanes = {net: EDGE + WIRE / 2 + k * PITCH for k, net in enumerate(spine)}
-        x_rows = snap(EDGE + len(spine) * PITCH + 0.6)
-        self.width = snap(x_rows + max(width for _, width in placements) + EDGE + 0.4)
+        slots = []
+        for net in spine:
+            if net in TWINS and twin(net) in slots:
+                continue
+            slots.append(net)
+        spine_width = len(slots) * PITCH
+        rows_width = max(width for _, width in placements)
+        self.width = snap(2 * (EDGE + spine_width + 0.6) + rows_width)
+        self.lanes = {}
+        for k, net in enumerate(slots):
+            left = snap(EDGE + WIRE / 2 + k * PITCH)
+            right = snap(self.width - left)
+            if net in TWINS:
+                self.lanes[net], self.lanes[twin(net)] = [left], [right]
+            else:
+                self.lanes[net] = [left, right]
 
         # rows bottom to top, each between its two channels
         y = EDGE + 0.3
-        for row, (placed, _) in zip(rows, placements):
+        for row, (placed, width) in zip(rows, placements):
             below = order_tracks(nets[row.name][0], row.below)
             above = order_tracks(nets[row.name][1], row.above)
             for k, net in enumerate(reversed(below)):
                 self.tracks[(row.name, "below", net)] = snap(y + k * PITCH)
             y = snap(y + len(below) * PITCH + 0.35)
-            top = self.draw_row(row, placed, x_rows, y)
+            top = self.draw_row(row, placed, snap((self.width - width) / 2), y)
             y = snap(top + 0.55)
             for k, net in enumerate(above):
                 self.tracks[(row.name, "above", net)] = snap(y + k * PITCH)
             y = snap(y + len(above) * PITCH + 0.1)
         self.height = snap(y + EDGE)
-        self.draw_wiring(lanes)
+        self.draw_wiring()
 
-    def draw_row(self, row, placed, x_rows, base):
+    def draw_row(self, row, placed, x_row, base):
         top = base + 1.0
         for x, item in placed:
             if item[0] == "TIE":
-                _, pins = tap(self.cell, x_rows + x, base, 1.0, item[1], item[2])
+                _, pins = tap(self.cell, x_row + x, base, 1.0, item[1], item[2])
             else:
-                _, kind, drain, gate, source, w, l, ng = item
-                _, pins = mos(self.cell, x_rows + x, base, kind, drain, gate, source, w, l, ng)
+                _, kind, drain, gate, source, w, l, ng = item[:8]
+                flip = len(item) > 8
+                _, pins = mos(self.cell, x_row + x, base, kind, drain, gate, source, w, l, ng, flip)
                 top = max(top, base + w / ng + BAR_GAP + BAR)
             self.pins += [(row, pin) for pin in pins]
         if row.kind == "p":
@@ -322,7 +362,7 @@ class Comparator:
             box(self.cell, NWELL, 0, base - NWELL_ENC, self.width, base + finger + NWELL_ENC)
         return top
 
-    def draw_wiring(self, lanes):
+    def draw_wiring(self):
         end = VIA / 2 + VIA_END
 
         # pin verticals
@@ -338,7 +378,7 @@ class Comparator:
                 # every unit gate crosses all input nets, so each carries the same wire
                 reach = track
                 if row.gate_reach and pin.net != "VSS":
-                    reach = self.tracks[(row.name, "above", row.gate_reach)]
+                    reach = max(self.tracks[(row.name, "above", net)] for net in GATE_TRACKS)
                 box(self.cell, METAL2, pin.x - WIRE / 2, pin.y - end, pin.x + WIRE / 2, reach + end)
             else:
                 box(self.cell, METAL2, pin.x - WIRE / 2, track - end, pin.x + WIRE / 2, pin.y + end)
@@ -346,26 +386,27 @@ class Comparator:
             span = self.spans.setdefault((row.name, side, pin.net), [pin.x, pin.x])
             span[0], span[1] = min(span[0], pin.x), max(span[1], pin.x)
 
-        # tracks and spine lanes
+        # tracks and lanes
         reach = {}
-        for (name, side, net), y in self.tracks.items():
+        for (name, side, track), y in self.tracks.items():
+            net = base(track)
             if net in STRAPS:
                 self.strap_y.setdefault(net, []).append(y)
                 continue
-            low, high = self.spans.get((name, side, net), [lanes.get(net), lanes.get(net)])
-            if net in lanes:
-                low = min(low, lanes[net])
-                square(self.cell, VIA2, lanes[net], y, VIA)
-                ys = reach.setdefault(net, [y, y])
-                ys[0], ys[1] = min(ys[0], y), max(ys[1], y)
+            xs = list(self.spans.get((name, side, net), [])) + self.lanes.get(net, [])
+            for x in self.lanes.get(net, []):
+                square(self.cell, VIA2, x, y, VIA)
+                ys = reach.setdefault(x, [net, y, y])
+                ys[1], ys[2] = min(ys[1], y), max(ys[2], y)
             if net in SHARED:
                 box(self.cell, METAL3, 0, y - TRACK / 2, self.width, y + TRACK / 2)
                 self.labels.setdefault(net, (1.0, y))
             else:
-                box(self.cell, METAL3, low - end, y - TRACK / 2, max(high + end, low - end + 0.7), y + TRACK / 2)
-                self.labels.setdefault(net, (high, y))
-        for net, (low, high) in reach.items():
-            box(self.cell, METAL2, lanes[net] - WIRE / 2, low - end, lanes[net] + WIRE / 2, high + end)
+                box(self.cell, METAL3, min(xs) - end, y - TRACK / 2, max(max(xs) + end, min(xs) - end + 0.7),
+                    y + TRACK / 2)
+                self.labels.setdefault(net, (max(self.spans.get((name, side, net), xs)), y))
+        for x, (net, low, high) in reach.items():
+            box(self.cell, METAL2, x - WIRE / 2, low - end, x + WIRE / 2, high + end)
 
     # ------------------------------------------------------------------------
     def port_labels(self, cell, names, dx=0.0):
@@ -427,8 +468,8 @@ def array(comparator, cells=15):
         label(top, METAL3, net, x, min(ys), TRACK, TRACK)
 
     # shared nets run on through the left margin
-    for (name, side, net), y in comparator.tracks.items():
-        if net in SHARED:
+    for (name, side, track), y in comparator.tracks.items():
+        if base(track) in SHARED:
             box(top, METAL3, 0, y - TRACK / 2, left, y + TRACK / 2)
     nwell = [p for p in comparator.cell.polygons if (p.layer, p.datatype) == NWELL]
     for polygon in nwell:
