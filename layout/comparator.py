@@ -40,6 +40,7 @@ VIA_END       = 0.05     # metal beyond a via at a line end
 WIRE          = 0.20     # Metal2 verticals
 TRACK         = 0.24     # Metal3 tracks
 PITCH         = 0.50     # Metal2 lanes and Metal3 tracks
+STRAP_PITCH   = 1.20     # Metal3 input nets over the units, for less coupling between them
 BAR           = 0.30     # GatPoly pad height over the gate contact
 BAR_GAP       = 0.18     # Activ to GatPoly pad
 DEVICE_GAP    = 1.00
@@ -340,9 +341,10 @@ class Comparator:
             y = snap(y + len(below) * PITCH + 0.35)
             top = self.draw_row(row, placed, snap((self.width - width) / 2), y)
             y = snap(top + 0.55)
+            pitch = STRAP_PITCH if row.above == GATE_TRACKS else PITCH
             for k, net in enumerate(above):
-                self.tracks[(row.name, "above", net)] = snap(y + k * PITCH)
-            y = snap(y + len(above) * PITCH + 0.1)
+                self.tracks[(row.name, "above", net)] = snap(y + k * pitch)
+            y = snap(y + (len(above) - 1) * pitch + (pitch if pitch == STRAP_PITCH else PITCH + 0.1))
         self.height = snap(y + EDGE)
         self.draw_wiring()
 
