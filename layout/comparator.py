@@ -113,6 +113,11 @@ UNIT_W, UNIT_L = 1.0, 2.0
 # (SP and SN each lie between a reference strap and CM, as RP and RN do)
 GATE_TRACKS = ["VSS", "RN", "SP", "CM", "SN", "RP"]
 STRAPS      = ["RP", "RN", "CM"]
+
+# Strap widths in proportion to the gates that each net carries in the array
+# (105 on SP and SN, 98 on CM, 56 on RP and RN), so that wire resistance times
+# gates, and wire capacitance per gate, come out nearly alike on the five nets.
+STRAP_WIDTH = {"SP": 0.46, "SN": 0.46, "CM": 0.42, "RP": 0.24, "RN": 0.24}
 UNIT_TRACKS = [["DL", "TAIL", "DR", "VSS"], ["DR", "TAIL", "DL", "VSS"]]
 
 # nets that cross the cell from edge to edge, for abutment in the array
@@ -400,8 +405,10 @@ class Comparator:
                 square(self.cell, VIA2, x, y, VIA)
                 ys = reach.setdefault(x, [net, y, y])
                 ys[1], ys[2] = min(ys[1], y), max(ys[2], y)
+            half = (STRAP_WIDTH[net] if name.startswith("units") and side == "above" and net in STRAP_WIDTH
+                    else TRACK) / 2
             if net in SHARED:
-                box(self.cell, METAL3, 0, y - TRACK / 2, self.width, y + TRACK / 2)
+                box(self.cell, METAL3, 0, y - half, self.width, y + half)
                 self.labels.setdefault(net, (1.0, y))
             else:
                 box(self.cell, METAL3, min(xs) - end, y - TRACK / 2, max(max(xs) + end, min(xs) - end + 0.7),
@@ -464,7 +471,8 @@ def array(comparator, cells=15):
         x = EDGE + WIRE / 2 + s * PITCH
         ys = comparator.strap_y[net]
         for y in ys:
-            box(top, METAL3, x - VIA / 2 - VIA_END, y - TRACK / 2, right, y + TRACK / 2)
+            half = STRAP_WIDTH[net] / 2
+            box(top, METAL3, x - VIA / 2 - VIA_END, y - half, right, y + half)
             square(top, VIA2, x, y, VIA)
         box(top, METAL2, x - WIRE / 2, min(ys) - VIA / 2 - VIA_END, x + WIRE / 2, max(ys) + VIA / 2 + VIA_END)
         label(top, METAL3, net, x, min(ys), TRACK, TRACK)
@@ -472,7 +480,8 @@ def array(comparator, cells=15):
     # shared nets run on through the left margin
     for (name, side, track), y in comparator.tracks.items():
         if base(track) in SHARED:
-            box(top, METAL3, 0, y - TRACK / 2, left, y + TRACK / 2)
+            half = (STRAP_WIDTH.get(base(track), TRACK) if name.startswith("units") and side == "above" else TRACK) / 2
+            box(top, METAL3, 0, y - half, left, y + half)
     nwell = [p for p in comparator.cell.polygons if (p.layer, p.datatype) == NWELL]
     for polygon in nwell:
         (x0, y0), (x1, y1) = polygon.bounding_box()
