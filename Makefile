@@ -34,6 +34,7 @@ build/encoder/encoder_cosim.vvp: rtl/encoder_cosim.sv rtl/encoder.sv
 # Comparator and array layout (GDS is built, never committed)
 # ----------------------------------------------------------------------------
 layout: build/layout/comparator.gds
+	$(PYTHON) layout/rules.py build/layout/comparator.gds build/layout/comparator_array.gds
 
 build/layout/comparator.gds: layout/comparator.py
 	$(PYTHON) layout/comparator.py --out build/layout
