@@ -2,7 +2,6 @@
 # comparator.py               comparator and comparator_array layout
 # ============================================================================
 import argparse
-import math
 from pathlib import Path
 
 import gdstk
