@@ -4,13 +4,14 @@
 PYTHON  ?= python3
 SIGNOFF ?= signoff
 CONFIG  := signoff/flash4.toml
+DRAWN   := signoff/comparator.toml
 
-.PHONY: all generated encoder test signoff check bench conversion corners crossings clean
+.PHONY: all generated encoder layout test signoff check bench conversion corners crossings clean
 
 BENCH   ?= ramp64
 CORNER  ?= tt
 
-all: generated encoder
+all: generated encoder layout
 
 # ----------------------------------------------------------------------------
 # Generated sources, rebuilt and compared with the committed copies
@@ -31,12 +32,24 @@ build/encoder/encoder_cosim.vvp: rtl/encoder_cosim.sv rtl/encoder.sv
 	iverilog -g2012 -s encoder_cosim -o $@ rtl/encoder_cosim.sv rtl/encoder.sv
 
 # ----------------------------------------------------------------------------
+# Comparator and array layout (GDS is built, never committed)
+# ----------------------------------------------------------------------------
+layout: build/layout/comparator.gds
+	$(PYTHON) layout/rules.py build/layout/comparator.gds build/layout/comparator_array.gds
+
+build/layout/comparator.gds: layout/comparator.py
+	$(PYTHON) layout/comparator.py --out build/layout
+
+# ----------------------------------------------------------------------------
 # Tests and sign-off
 # ----------------------------------------------------------------------------
 test: all
 	$(PYTHON) -m pytest -q tests
 
+# The drawn comparator's configuration runs first, so that the last line is the
+# quantizer's verdict; a failing configuration stops the target.
 signoff: all
+	$(SIGNOFF) run $(DRAWN)
 	$(SIGNOFF) run $(CONFIG)
 
 check: test signoff
