@@ -1,13 +1,16 @@
 # ============================================================================
 # test_conditions.py          reading the benches' conditions file
 # ============================================================================
-import sys
+import importlib.util
 from pathlib import Path
 
 import pytest
 
-sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
-import conditions  # noqa: E402
+# loaded by path, so that benches/ does not shadow the model package
+SPEC = importlib.util.spec_from_file_location(
+    "conditions", Path(__file__).resolve().parent.parent / "benches" / "conditions.py")
+conditions = importlib.util.module_from_spec(SPEC)
+SPEC.loader.exec_module(conditions)
 
 
 def test_known_values_with_suffixes(tmp_path):
