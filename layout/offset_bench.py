@@ -17,7 +17,7 @@ def deck(header, netlist):
     The latch is the comparator's next stage and is not drawn, so it is
     included as a schematic here and only the comparator comes from signoff.
     """
-    body = (ROOT / "benches" / "offset.sp").read_text().splitlines()
+    body = (ROOT / "benches" / "offset.sp").read_text().replace("$ROOT", str(ROOT)).splitlines()
     return "\n".join([body[0], f".include {header}", f".include {netlist}",
                       f".include {ROOT}/cells/sr_latch.spice"] + body[1:]) + "\n"
 

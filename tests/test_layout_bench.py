@@ -12,11 +12,12 @@ import offset_bench  # noqa: E402
 
 def test_deck_keeps_the_title_and_adds_the_latch_load():
     lines = offset_bench.deck("/run/header.spice", "/run/cells.spice").splitlines()
-    original = (ROOT / "benches" / "offset.sp").read_text().splitlines()
+    original = (ROOT / "benches" / "offset.sp").read_text().replace("$ROOT", str(ROOT)).splitlines()
     assert lines[0] == original[0]
     assert lines[1:4] == [".include /run/header.spice", ".include /run/cells.spice",
                           f".include {ROOT}/cells/sr_latch.spice"]
     assert lines[4:] == original[1:]
+    assert "$ROOT" not in "\n".join(lines)
 
 
 def test_missing_environment_fails(monkeypatch):
