@@ -6,6 +6,7 @@
 * rising CLK edge. About 60 s of CPU at each corner.
 
 .include cells/comparator_array.spice
+.include cells/front_end.spice
 .include $ROOT/benches/conditions.spice
 .csparam vdd={vdd} first_edge={first_edge} period={period}
 
@@ -63,7 +64,7 @@ RCM   cms   cm    50
 XCA   sp sn rp rn cm clkc
 +     t1p t1n t2p t2n t3p t3n t4p t4n t5p t5n t6p t6n t7p t7n t8p t8n
 +     t9p t9n t10p t10n t11p t11n t12p t12n t13p t13n t14p t14n t15p t15n
-+     vdda 0 comparator_array
++     vdda 0 array_bus
 
 .control
 option method=gear reltol=1e-4

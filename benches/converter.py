@@ -61,7 +61,7 @@ def deck(samples, header, netlist):
     return f"""* flash4 whole converter on a {samples}-sample ramp
 .include {header}
 .include {netlist}
-.include {ROOT}/cells/comparator_array.spice
+{frontend.FRONT_END}
 .include {ROOT}/cells/flash4.spice
 .csparam vdd={{vdd}}
 

@@ -6,6 +6,7 @@
 * average over the last eight. About 70 s of CPU at tt.
 
 .include cells/comparator_array.spice
+.include cells/front_end.spice
 .include $ROOT/benches/conditions.spice
 .csparam vdd={vdd} period={period} first_edge={first_edge}
 
@@ -40,7 +41,7 @@ XCCM  cm    0     cap_cmim w=85.7u l=85.7u
 XARR  sp sn rp rn cm clkc
 +     t1p t1n t2p t2n t3p t3n t4p t4n t5p t5n t6p t6n t7p t7n t8p t8n
 +     t9p t9n t10p t10n t11p t11n t12p t12n t13p t13n t14p t14n t15p t15n
-+     vdda 0 comparator_array
++     vdda 0 array_bus
 XSR1  t1p  t1n  q1  vddl 0 sr_latch
 XSR2  t2p  t2n  q2  vddl 0 sr_latch
 XSR3  t3p  t3n  q3  vddl 0 sr_latch

@@ -78,6 +78,8 @@ def input_pwl(levels, sign, common=VCMI):
     return " ".join(f"{time:.4e} {value:.6f}" for time, value in points)
 
 
+FRONT_END = f""".include {ROOT}/cells/comparator_array.spice
+.include {ROOT}/cells/front_end.spice"""
 CLOCK = """.include {file}
 VCK   clks  0     pulse(0 {{vdd}} {{first_edge}} {{clock_edge}} {{clock_edge}} {{clock_high}} {{period}})
 RCK   clks  clk   {{r_clk}}""".format(file=conditions.FILE)
@@ -128,7 +130,7 @@ def probe_deck(header, netlist, cycles=CYCLES, title="flash4 front end, threshol
     return f"""* {title}
 .include {header}
 .include {netlist}
-.include {ROOT}/cells/comparator_array.spice
+{FRONT_END}
 .csparam vdd={{vdd}}
 
 * supply and clock
@@ -139,9 +141,7 @@ VDD   vdd   0     {{vdd}}
 {sources("dc 0 external", "dc 0 external")}
 
 * front end
-XCK   clk ph1e ph1e_b ph1 ph1_b ph2 ph2_b clkc clkd vdd 0 clock_buffer
-XTH   vinp vinn vcmi refp refn vcm ph1e ph1e_b ph1 ph1_b ph2 ph2_b sp sn rp rn cm vdd 0 track_hold
-XARR  sp sn rp rn cm clkc {outputs} vdd 0 comparator_array
+XFE   vinp vinn vcmi refp refn vcm clk sp sn rp rn cm clkc clkd {outputs} vdd vdd 0 front_end
 {latches}
 
 .save v(clkc) {saves}

@@ -8,6 +8,7 @@
 * held once after either level. About 25 s of CPU at tt, 30 s at ss and ff.
 
 .include cells/comparator_array.spice
+.include cells/front_end.spice
 .include $ROOT/benches/conditions.spice
 .csparam vdd={vdd}
 
@@ -38,13 +39,10 @@ RCM   vcms  vcm   {r_vcm}
 * ----------------------------------------------------------------------------
 * Clock buffer, track-and-hold, array and latches
 * ----------------------------------------------------------------------------
-XCK   clk ph1e ph1e_b ph1 ph1_b ph2 ph2_b clkc clkd vdd 0 clock_buffer
-XTH   vinp vinn vcmi refp refn vcm ph1e ph1e_b ph1 ph1_b ph2 ph2_b
-+     sp sn rp rn cm vdd 0 track_hold
-XARR  sp sn rp rn cm clkc
+XFE   vinp vinn vcmi refp refn vcm clk sp sn rp rn cm clkc clkd
 +     t1p t1n t2p t2n t3p t3n t4p t4n t5p t5n t6p t6n t7p t7n t8p t8n
 +     t9p t9n t10p t10n t11p t11n t12p t12n t13p t13n t14p t14n t15p t15n
-+     vdd 0 comparator_array
++     vdd vdd 0 front_end
 XSR1  t1p  t1n  q1  vdd 0 sr_latch
 XSR2  t2p  t2n  q2  vdd 0 sr_latch
 XSR3  t3p  t3n  q3  vdd 0 sr_latch

@@ -50,14 +50,12 @@ def gain_deck(header, netlist):
     return f"""* flash4 track-and-hold gains with the array as load
 .include {header}
 .include {netlist}
-.include {ROOT}/cells/comparator_array.spice
+{frontend.FRONT_END}
 .csparam vdd={{vdd}}
 VDD   vdd   0     {{vdd}}
 {frontend.CLOCK}
 {frontend.sources(f'pwl({positive})', f'pwl({negative})')}
-XCK   clk ph1e ph1e_b ph1 ph1_b ph2 ph2_b clkc clkd vdd 0 clock_buffer
-XTH   vinp vinn vcmi refp refn vcm ph1e ph1e_b ph1 ph1_b ph2 ph2_b sp sn rp rn cm vdd 0 track_hold
-XARR  sp sn rp rn cm clkc {outputs} vdd 0 comparator_array
+XFE   vinp vinn vcmi refp refn vcm clk sp sn rp rn cm clkc clkd {outputs} vdd vdd 0 front_end
 {latches}
 .control
 option reltol=1e-3
@@ -102,7 +100,7 @@ def held_deck(levels, header, netlist, hold):
     return f"""* flash4 comparator array with held inputs
 .include {header}
 .include {netlist}
-.include {ROOT}/cells/comparator_array.spice
+{frontend.FRONT_END}
 .csparam vdd={{vdd}}
 VDD   vdd   0     {{vdd}}
 {frontend.CLOCK}
@@ -113,7 +111,7 @@ VRP   rps   0     {hold["reference_common"] + reference / 2:.6f}
 VRN   rns   0     {hold["reference_common"] - reference / 2:.6f}
 VCM   cms   0     {hold["idle_common"]:.6f}
 {holds}
-XARR  sp sn rp rn cm clkc {outputs} vdd 0 comparator_array
+XBUS  sp sn rp rn cm clkc {outputs} vdd 0 array_bus
 {latches}
 {frontend.probe_control(saves, end)}"""
 

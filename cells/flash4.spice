@@ -8,15 +8,12 @@
 .subckt flash4 VINP VINN VCMI REFP REFN VCM CLK RST_N D0 D1 D2 D3 VDDCK VDDA VDDL VSS
 
 * ----------------------------------------------------------------------------
-* Clock, track-and-hold and comparators
+* Clock, track-and-hold and comparators on their buses
 * ----------------------------------------------------------------------------
-XCK   CLK PH1E PH1E_B PH1 PH1_B PH2 PH2_B CLKC CLKD VDDCK VSS clock_buffer
-XTH   VINP VINN VCMI REFP REFN VCM PH1E PH1E_B PH1 PH1_B PH2 PH2_B SP SN RP RN CM VDDCK VSS
-+     track_hold
-XARR  SP SN RP RN CM CLKC
+XFE   VINP VINN VCMI REFP REFN VCM CLK SP SN RP RN CM CLKC CLKD
 +     T1P T1N T2P T2N T3P T3N T4P T4N T5P T5N T6P T6N T7P T7N T8P T8N
 +     T9P T9N T10P T10N T11P T11N T12P T12N T13P T13N T14P T14N T15P T15N
-+     VDDA VSS comparator_array
++     VDDCK VDDA VSS front_end
 
 * ----------------------------------------------------------------------------
 * Output latches
