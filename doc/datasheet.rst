@@ -300,7 +300,145 @@ this coefficient. The bootstrapped gates hold 0.97 V (tt) and 0.84 to 0.86 V
 VDD except the P node of each bootstrap, which overshoots VDD by up to 25 mV
 for about 20 ps at turn-on.
 
-7. Open items
+7. Range crossings
+------------------
+
+The shortest bench of each block was run once at four crossings of the
+specification's ranges that the sign-off corners do not hold (make crossings,
+schematic, nominal point, no mismatch, before the front-end buses and the
+tail reset were added). These are fast and slow MOS at 1.08 V and 85 C, and
+slow and fast MOS against the opposite passive corners. The corners are
+defined in benches/crossings.toml, which CI does not run, and
+doc/crossings.txt records every printed figure and sign-off's table. Every
+row was met at every crossing, as the following table shows.
+
+.. list-table::
+   :header-rows: 1
+
+   * - crossing
+     - codes, reversals (ramp64)
+     - hold_gain_error
+     - memory
+     - CLKC high
+     - smallest phase gap
+   * - ff, 1.08 V, 85 C, res and cap bcs
+     - 16, 0
+     - -1.09 mV
+     - 0.23 %
+     - 1.96 ns
+     - 65 ps
+   * - ss, 1.08 V, 85 C, res and cap wcs
+     - 16, 0
+     - +4.40 mV
+     - 1.88 %
+     - 1.65 ns
+     - 92 ps
+   * - ss, 1.08 V, 0 C, res and cap bcs
+     - 16, 0
+     - -0.45 mV
+     - 1.04 %
+     - 1.65 ns
+     - 99 ps
+   * - ff, 1.32 V, 85 C, res and cap wcs
+     - 16, 0
+     - +0.74 mV
+     - 0.16 %
+     - 2.11 ns
+     - 44 ps
+
+The offset of comparator 15 at the nominal point is zero by symmetry on the
+schematic, so that row only shows that the cell decides both ways. The
+evaluation window is narrowest with slow MOS, 1.65 ns against the 1.6 ns
+decision time.
+
+8. Layout
+---------
+
+The comparator is drawn by layout/comparator.py (gdstk). Its 28 input units
+form four rows of seven, with a tied-off dummy at each row end. Every unit's
+partner on the other side sits at its point reflection, and each side's
+units have their centroid at the array centre, so a linear Vt gradient
+cancels for every M (the script asserts it, and tests/test_layout_comparator.py
+checks it). Signal and reference units alternate along every row. The latch,
+clamp and pMOS rows are mirror images with the twin nets swapped, and each
+twin pair of tracks runs between two VSS shields. The fifteen cells of
+comparator_array are identical and abutted, and each cell's reference gates
+reach RP, RN or CM through Via2 alone. The input straps are Metal3 at a
+1.2 um pitch, their widths in proportion to the gates each net carries. The
+sizes are given below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - size
+     - area
+   * - comparator
+     - 44.84 x 83.86 um
+     - 3697 um²
+   * - comparator_array
+     - 674.9 x 82.45 um
+     - 55,646 um²
+
+signoff/comparator.toml (kind analog) runs KLayout's DRC with the kit's deck,
+LVS of both cells against cells/comparator.spice and
+cells/comparator_array.spice (Magic and netgen), extraction of capacitance
+only, the offset_nominal row on the extracted comparator with its SR latch
+load, and a planted layout fault (one cell's programming shifted by one
+unit), which LVS of the array catches. layout/rules.py measures LU.b and the
+wide-metal spacing rules on both layouts: the farthest N+ lies 17.07 um from
+a substrate tie, and no wide-metal spacing is violated.
+
+The extraction gives the array's straps the loads below (Magic, Metal3 at
+0.088 ohm/sq). The front-end subcircuit (cells/front_end.spice) carries them
+on the five nets and CLKC as one pi section each, with half the end-to-end
+resistance of the parallel straps.
+
+.. list-table::
+   :header-rows: 1
+
+   * - net
+     - capacitance
+     - per gate
+     - straps
+     - end to end, straps in parallel
+   * - SP, SN
+     - 580 fF
+     - 5.5 fF
+     - 4 x 0.46 um
+     - 32.3 ohm
+   * - RP, RN
+     - 369, 374 fF
+     - 6.6, 6.7 fF
+     - 4 x 0.24 um
+     - 61.8 ohm
+   * - CM
+     - 481 fF
+     - 4.9 fF
+     - 4 x 0.42 um
+     - 35.3 ohm
+   * - CLKC
+     - 507 fF
+     -
+     - 3 x 0.24 um
+     - 82.5 ohm
+
+The drawn comparator is slower than its schematic. Its inner nets carry 10 to
+40 times the wiring that the schematic estimated (DL and DR 67.7 fF against
+3 fF, TAIL 84.8 fF against 2 fF), and a single decision 5 mV beyond the
+threshold of comparator 15 took 1.90 to 1.96 ns at ss and 0 C and 2.22 to
+2.29 ns at 85 C (exploration deck), against the 1.6 ns limit. The decision
+bench at ss and 85 C on the extracted comparator saw no decision in its timed
+cycles. The quantizer's rows therefore still simulate the comparator's
+schematic, which carries no wiring since LVS refuses estimated capacitors,
+and the comparator must be resized for its drawn loads before its layout key
+is set in signoff/flash4.toml (signoff/pending, layout_in_rows).
+
+.. image:: comparator_layout.png
+
+.. image:: comparator_array_layout.png
+
+9. Open items
 -------------
 
 The rows not yet met, and the parts not yet built, are listed in
