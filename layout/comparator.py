@@ -47,13 +47,20 @@ TAP_WIDTH     = 0.36
 PSD_ENC       = 0.30     # pSD around P+ Activ, and around PFET gates
 NWELL_ENC     = 0.62
 EDGE          = 0.40     # cell edge to the first Activ or lane
+WELL_SPACE    = 1.80     # NWell to NWell on another net (NW.b1)
 
 # ----------------------------------------------------------------------------
 # Devices outside the input units: name, type, drain, gate, source, w, l, ng
 # ----------------------------------------------------------------------------
 # Each row is drawn mirror-symmetric: the left half as listed, the centre
 # devices, then the left half mirrored with every net swapped for its twin.
+# ("TIE", type, net) is a tie inside the row and ("GAP", width) an empty space.
 DEVICES = {
+    "reset": {
+        "left":   [("TIE",  "n", "DL"),
+                   ("XPTL", "p", "TAIL", "CLK",  "DL",   1.0, 0.13, 1)],
+        "centre": [("GAP",  WELL_SPACE + 2 * NWELL_ENC - 2 * DEVICE_GAP)],
+    },
     "clamp": {
         "left":   [("XKL1", "n", "TAIL", "DL",   "KA",  16.0, 0.13, 8),
                    ("XKR1", "n", "KA",   "DR",   "KB",  16.0, 0.13, 8)],
@@ -79,7 +86,11 @@ TWINS = {"DL": "DR", "XL": "XR", "OUTP": "OUTN", "KA": "KC", "SP": "SN"}
 LEFT = set(TWINS)
 TWINS.update({right: left for left, right in TWINS.items()})
 NAMES = {"XKL1": "XKR2", "XKR1": "XKL2", "XNOP": "XNON", "XNL": "XNR", "XNDL": "XNDR",
-         "XPOP": "XPON", "XPDL": "XPDR", "XPL": "XPR"}
+         "XPOP": "XPON", "XPDL": "XPDR", "XPL": "XPR", "XPTL": "XPTR"}
+
+# rows whose wells are tied inside the row, one well to each half, instead of
+# one VDD well across the cell
+SPLIT_WELLS = {"reset"}
 
 
 def twin(net):
@@ -87,6 +98,8 @@ def twin(net):
 
 
 def mirrored(item):
+    if item[0] == "TIE":
+        return ("TIE", item[1], twin(item[2]))
     name, kind, drain, gate, source, w, l, ng = item
     return (NAMES[name], kind, twin(drain), twin(gate), twin(source), w, l, ng, True)
 
@@ -221,6 +234,12 @@ class Row:
     def __init__(self, name, kind, items, below=None, above=None, gate_reach=None):
         self.name, self.kind, self.items = name, kind, items
         self.below, self.above, self.gate_reach = below, above, gate_reach
+        split = name in SPLIT_WELLS
+        self.tie = ("TIE", "n", "VDD") if kind == "p" and not split else ("TIE", "p", "VSS")
+        self.split = split
+
+    def devices(self):
+        return [item for item in self.items if item[0] not in ("TIE", "GAP")]
 
 
 def unit_rows():
@@ -245,31 +264,42 @@ def unit_rows():
 
 def all_rows():
     rows = unit_rows()[::-1]
-    for name, kind in (("clamp", "n"), ("latch", "n"), ("pmos", "p")):
+    for name, kind in (("reset", "p"), ("clamp", "n"), ("latch", "n"), ("pmos", "p")):
         left, centre = DEVICES[name]["left"], DEVICES[name]["centre"]
         rows.append(Row(name, kind, left + centre + [mirrored(item) for item in reversed(left)]))
     return rows
 
 
+def item_width(item):
+    if item[0] == "TIE":
+        return TAP_WIDTH
+    if item[0] == "GAP":
+        return item[1]
+    return mos_width(item[6], item[7])
+
+
 def place(row):
     """x of each device and tie in a row, ties at both ends."""
-    tie = ("TIE", "n" if row.kind == "p" else "p", "VDD" if row.kind == "p" else "VSS")
-    items = [tie] + list(row.items) + [tie]
+    items = [row.tie] + list(row.items) + [row.tie]
     x, placed = 0.0, []
     for item in items:
         placed.append((x, item))
-        x += (TAP_WIDTH if item[0] == "TIE" else mos_width(item[6], item[7])) + DEVICE_GAP
+        x += item_width(item) + DEVICE_GAP
     return placed, x - DEVICE_GAP
 
 
 def channel_nets(row):
     below, above = set(), set()
     for item in row.items:
+        if item[0] == "TIE":
+            below.add(item[2])
+        if item[0] in ("TIE", "GAP"):
+            continue
         _, _, drain, gate, source = item[:5]
         below |= {drain, source}
         if not gate.startswith(("GL", "GR")):
             above.add(gate)
-    below.add("VDD" if row.kind == "p" else "VSS")
+    below.add(row.tie[2])
     if row.below:
         below = set(row.below)
     if row.above:
@@ -355,6 +385,8 @@ class Comparator:
     def draw_row(self, row, placed, x_row, base):
         top = base + 1.0
         for x, item in placed:
+            if item[0] == "GAP":
+                continue
             if item[0] == "TIE":
                 _, pins = tap(self.cell, x_row + x, base, 1.0, item[1], item[2])
             else:
@@ -364,8 +396,20 @@ class Comparator:
                 top = max(top, base + w / ng + BAR_GAP + BAR)
             self.pins += [(row, pin) for pin in pins]
         if row.kind == "p":
-            finger = max(item[5] / item[7] for item in row.items)
-            box(self.cell, NWELL, 0, base - NWELL_ENC, self.width, base + finger + NWELL_ENC)
+            finger = max(item[5] / item[7] for item in row.devices())
+            low, high = base - NWELL_ENC, base + finger + NWELL_ENC
+            if not row.split:
+                box(self.cell, NWELL, 0, low, self.width, high)
+                return top
+
+            # one well on each side of the gap, from the first or last tie
+            inner = placed[1:-1]
+            gap = next(k for k, (_, item) in enumerate(inner) if item[0] == "GAP")
+            left_end = inner[gap - 1][0] + item_width(inner[gap - 1][1])
+            right_start = inner[gap + 1][0]
+            last = inner[-1][0] + item_width(inner[-1][1])
+            box(self.cell, NWELL, x_row + inner[0][0] - NWELL_ENC, low, x_row + left_end + NWELL_ENC, high)
+            box(self.cell, NWELL, x_row + right_start - NWELL_ENC, low, x_row + last + NWELL_ENC, high)
         return top
 
     def draw_wiring(self):
@@ -481,10 +525,12 @@ def array(comparator, cells=15):
         if base(track) in SHARED:
             half = (STRAP_WIDTH.get(base(track), TRACK) if name.startswith("units") and side == "above" else TRACK) / 2
             box(top, METAL3, 0, y - half, left, y + half)
+    # the VDD well runs on through the margin, the reset wells stay inside the cell
     nwell = [p for p in comparator.cell.polygons if (p.layer, p.datatype) == NWELL]
     for polygon in nwell:
         (x0, y0), (x1, y1) = polygon.bounding_box()
-        box(top, NWELL, 0, y0, left, y1)
+        if x0 <= 0:
+            box(top, NWELL, 0, y0, left, y1)
 
     # ports
     for net in ("SP", "SN", "VDD", "VSS"):

@@ -1,5 +1,5 @@
 # ============================================================================
-# test_layout_comparator.py   unit placement and programming of the layout
+# test_layout_comparator.py   units, programming, devices and wells of the layout
 # ============================================================================
 import re
 import sys
@@ -50,3 +50,62 @@ def test_units_and_sides_are_counted_once():
     codes = " ".join(comparator.UNIT_ROWS).split()
     assert codes.count("SL") == 7 and codes.count("SR") == 7
     assert sorted(code for code in codes if code[0] in "LR") == sorted(f"{side}{i}" for side in "LR" for i in range(1, 8))
+
+
+# ----------------------------------------------------------------------------
+# Devices outside the units, and the reset wells
+# ----------------------------------------------------------------------------
+def drawn_names():
+    names = set()
+    for row in comparator.all_rows():
+        if not row.name.startswith("units"):
+            names |= {item[0] for item in row.devices()}
+    return names
+
+
+def schematic_names():
+    text = (ROOT / "cells" / "comparator.spice").read_text()
+    names = set(re.findall(r"(?m)^(X\w+)\s.*\bsg13_lv_[np]mos\b", text))
+    return {name for name in names if not re.fullmatch(r"X(SL|SR|RL|RR)\d", name)}
+
+
+def test_every_device_outside_the_units_is_drawn():
+    assert "XPTL" in schematic_names() and "XPTR" in schematic_names()
+    assert drawn_names() == schematic_names()
+
+
+def test_a_missing_device_shows(monkeypatch):
+    devices = {name: dict(row) for name, row in comparator.DEVICES.items()}
+    devices["reset"]["left"] = [item for item in devices["reset"]["left"] if item[0] != "XPTL"]
+    monkeypatch.setattr(comparator, "DEVICES", devices)
+    assert schematic_names() - drawn_names() == {"XPTL", "XPTR"}
+
+
+@pytest.fixture(scope="module")
+def drawn():
+    return comparator.Comparator()
+
+
+def wells(cell):
+    return sorted(polygon.bounding_box() for polygon in cell.polygons
+                  if (polygon.layer, polygon.datatype) == comparator.NWELL)
+
+
+def test_reset_wells_are_mirror_images_and_apart(drawn):
+    inner = [well for well in wells(drawn.cell) if well[0][0] > 0]
+    assert len(inner) == 2
+    (left_low, left_high), (right_low, right_high) = inner
+    assert right_low[0] == pytest.approx(drawn.width - left_high[0])
+    assert right_high[0] == pytest.approx(drawn.width - left_low[0])
+    assert (left_low[1], left_high[1]) == (right_low[1], right_high[1])
+    assert right_low[0] - left_high[0] >= comparator.WELL_SPACE - 1e-6
+
+
+def test_each_reset_well_holds_only_its_own_drain(drawn):
+    (left, right) = [(well[0][0], well[1][0]) for well in wells(drawn.cell) if well[0][0] > 0]
+    pins = [pin for row, pin in drawn.pins if row.name == "reset"]
+    assert "VDD" not in {pin.net for pin in pins}
+    for net, (low, high) in (("DL", left), ("DR", right)):
+        xs = [pin.x for pin in pins if pin.net == net]
+        assert len(xs) == 2 and all(low < x < high for x in xs), net
+        assert not any(low < pin.x < high for pin in pins if pin.net == comparator.twin(net))
