@@ -60,6 +60,9 @@ DEVICES = {
         "left":   [("TIE",  "n", "DL"),
                    ("XPTL", "p", "TAIL", "CLK",  "DL",   1.0, 0.13, 1)],
         "centre": [("GAP",  WELL_SPACE + 2 * NWELL_ENC - 2 * DEVICE_GAP)],
+        # DR above DL, the reverse of every other channel, which leaves DL
+        # and DR within 0.05 fF of each other to VSS (0.07 fF apart otherwise)
+        "below":  ["VSS", "TAIL", "VSS#0", "DR", "DL", "VSS#1"],
     },
     "clamp": {
         "left":   [("XKL1", "n", "TAIL", "DL",   "KA",  16.0, 0.13, 8),
@@ -266,7 +269,8 @@ def all_rows():
     rows = unit_rows()[::-1]
     for name, kind in (("reset", "p"), ("clamp", "n"), ("latch", "n"), ("pmos", "p")):
         left, centre = DEVICES[name]["left"], DEVICES[name]["centre"]
-        rows.append(Row(name, kind, left + centre + [mirrored(item) for item in reversed(left)]))
+        rows.append(Row(name, kind, left + centre + [mirrored(item) for item in reversed(left)],
+                        below=DEVICES[name].get("below")))
     return rows
 
 
