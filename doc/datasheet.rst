@@ -374,17 +374,18 @@ sizes are given below.
      - size
      - area
    * - comparator
-     - 44.84 x 83.86 um
-     - 3697 um²
+     - 44.84 x 88.43 um
+     - 3965 um²
    * - comparator_array
-     - 674.9 x 82.45 um
-     - 55,646 um²
+     - 674.9 x 88.43 um
+     - 59,681 um²
 
 signoff/comparator.toml (kind analog) runs KLayout's DRC with the kit's deck,
 LVS of both cells against cells/comparator.spice and
 cells/comparator_array.spice (Magic and netgen), extraction of capacitance
 only, the offset_nominal row on the extracted comparator with its SR latch
-load, and a planted layout fault (one cell's programming shifted by one
+load (-0.56 mV at tt, -0.47 mV at ss, -0.62 mV at ff), and a planted layout
+fault (one cell's programming shifted by one
 unit), which LVS of the array catches. layout/rules.py measures LU.b and the
 wide-metal spacing rules on both layouts: the farthest N+ lies 17.07 um from
 a substrate tie, and no wide-metal spacing is violated.
@@ -424,12 +425,12 @@ resistance of the parallel straps.
      - 82.5 ohm
 
 The drawn comparator is slower than its schematic. Its inner nets carry 10 to
-40 times the wiring that the schematic estimated (DL and DR 67.7 fF against
-3 fF, TAIL 84.8 fF against 2 fF), and a single decision 5 mV beyond the
-threshold of comparator 15 took 1.90 to 1.96 ns at ss and 0 C and 2.22 to
-2.29 ns at 85 C (exploration deck), against the 1.6 ns limit. The decision
-bench at ss and 85 C on the extracted comparator saw no decision in its timed
-cycles. The quantizer's rows therefore still simulate the comparator's
+50 times the wiring that the schematic estimated (DL and DR 73.8 fF against
+3 fF, TAIL 100.6 fF against 2 fF, with the tail reset pair drawn). Before
+that pair was added, a single decision 5 mV beyond the threshold of
+comparator 15 took 1.90 to 1.96 ns at ss and 0 C and 2.22 to 2.29 ns at 85 C
+(exploration deck), against the 1.6 ns limit, and the decision bench at ss
+and 85 C on the extracted comparator saw no decision in its timed cycles. The quantizer's rows therefore still simulate the comparator's
 schematic, which carries no wiring since LVS refuses estimated capacitors,
 and the comparator must be resized for its drawn loads before its layout key
 is set in signoff/flash4.toml (signoff/pending, layout_in_rows).
