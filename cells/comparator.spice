@@ -77,6 +77,14 @@ XKR2  TAIL DR   KC   VSS  sg13_lv_nmos w=16u  l=0.13u ng=8
 XKL2  KC   DL   KB   VSS  sg13_lv_nmos w=16u  l=0.13u ng=8
 XMT   KB   CLK  VSS  VSS  sg13_lv_nmos w=4u   l=0.13u ng=2
 
+* tail reset
+* The tail is pulled up to the precharged drains in reset, so that every unit
+* is off with no channel charge before hold begins. A floating tail kept
+* recharging through the units in hold and pulled the held nets until CLK
+* rose. The wells sit on DL and DR because this subcircuit has no VDD pin.
+XPTL  TAIL CLK  DL   DL   sg13_lv_pmos w=1u   l=0.13u       $ TAIL within 7 mV (ss) and 11 mV (ff) of VDD as hold begins
+XPTR  TAIL CLK  DR   DR   sg13_lv_pmos w=1u   l=0.13u
+
 * signal units, left
 * 2 um^2 each for 2.8 mV of Vt sigma a unit; long and narrow for low Cgd
 XSL1  DL   SP   TAIL VSS  sg13_lv_nmos w=1u   l=2u
