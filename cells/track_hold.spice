@@ -5,10 +5,12 @@
 * top-plate switch scales with the units of its net, so its charge injection
 * moves the five nets alike.
 * In hold, every net's kick current from the comparator tails returns
-* through its bottom-plate switch and its source. Each path is sized for
-* about 2 kohm times the gates it serves (VCMI 7 ohm for 210 gates, REFN
-* 17 ohm for 84, REFP 50 ohm for 28, with the switches), so the five nets
-* droop alike and the thresholds stay ratiometric.
+* through a bottom-plate switch whose width scales with the units it serves,
+* about 450 ohm times the gates served at tt, so the five nets droop alike
+* without help from the sources. Switches at 0 V have their gates at VDD and
+* those at VCMI and REFP are bootstrapped. Sized alike at tt, the two kinds
+* then differ by at most 17 % from ss to ff. The pins may add up to 84 ohm
+* times the gates they serve (VCMI 0.4 ohm, REFN 1 ohm, REFP 3 ohm).
 * Bootstrap nodes: G switch gate, T and B capacitor plates, P gate of the
 * pass pMOS, X pull-down cascode. G rises to the input plus about 0.8 VDD,
 * so the gate-to-bulk voltage of the boosted nMOS and the junctions of G and
@@ -76,21 +78,21 @@ XCRN6  RN   FRN  cap_cmim w=18.68u l=18.68u
 XCRN7  RN   FRN  cap_cmim w=18.68u l=18.68u
 XCRN8  RN   FRN  cap_cmim w=18.68u l=18.68u
 
-* CM, 14 units on VSS
-XCCM1  CM   VSS  cap_cmim w=18.68u l=18.68u
-XCCM2  CM   VSS  cap_cmim w=18.68u l=18.68u
-XCCM3  CM   VSS  cap_cmim w=18.68u l=18.68u
-XCCM4  CM   VSS  cap_cmim w=18.68u l=18.68u
-XCCM5  CM   VSS  cap_cmim w=18.68u l=18.68u
-XCCM6  CM   VSS  cap_cmim w=18.68u l=18.68u
-XCCM7  CM   VSS  cap_cmim w=18.68u l=18.68u
-XCCM8  CM   VSS  cap_cmim w=18.68u l=18.68u
-XCCM9  CM   VSS  cap_cmim w=18.68u l=18.68u
-XCCM10 CM   VSS  cap_cmim w=18.68u l=18.68u
-XCCM11 CM   VSS  cap_cmim w=18.68u l=18.68u
-XCCM12 CM   VSS  cap_cmim w=18.68u l=18.68u
-XCCM13 CM   VSS  cap_cmim w=18.68u l=18.68u
-XCCM14 CM   VSS  cap_cmim w=18.68u l=18.68u
+* CM, 14 units on VSS through an always-on switch
+XCCM1  CM   FCM  cap_cmim w=18.68u l=18.68u
+XCCM2  CM   FCM  cap_cmim w=18.68u l=18.68u
+XCCM3  CM   FCM  cap_cmim w=18.68u l=18.68u
+XCCM4  CM   FCM  cap_cmim w=18.68u l=18.68u
+XCCM5  CM   FCM  cap_cmim w=18.68u l=18.68u
+XCCM6  CM   FCM  cap_cmim w=18.68u l=18.68u
+XCCM7  CM   FCM  cap_cmim w=18.68u l=18.68u
+XCCM8  CM   FCM  cap_cmim w=18.68u l=18.68u
+XCCM9  CM   FCM  cap_cmim w=18.68u l=18.68u
+XCCM10 CM   FCM  cap_cmim w=18.68u l=18.68u
+XCCM11 CM   FCM  cap_cmim w=18.68u l=18.68u
+XCCM12 CM   FCM  cap_cmim w=18.68u l=18.68u
+XCCM13 CM   FCM  cap_cmim w=18.68u l=18.68u
+XCCM14 CM   FCM  cap_cmim w=18.68u l=18.68u
 
 * ----------------------------------------------------------------------------
 * Top-plate reset to VCM, on PH1E
@@ -119,8 +121,7 @@ XSTP   BSN  GTP    VINP VSS  sg13_lv_nmos w=100u  l=0.13u ng=20
 XSTPP  BSN  PH1_B  VINP VDD  sg13_lv_pmos w=50u   l=0.13u ng=10
 
 * hold, VCMI to both bottom plates from one bootstrap, since VCMI is the
-* source of both. About 4 ohm at tt, so that the kick droop of SP and SN
-* matches that of the reference nets.
+* source of both. 4.4 ohm at tt (845 ohm um), 15 units.
 XSHN   BSP  GHD    VCMI VSS  sg13_lv_nmos w=192u  l=0.13u ng=48
 XSHNP  BSP  PH2_B  VCMI VDD  sg13_lv_pmos w=96u   l=0.13u ng=24
 XSHP   BSN  GHD    VCMI VSS  sg13_lv_nmos w=192u  l=0.13u ng=48
@@ -133,8 +134,11 @@ XSHPP  BSN  PH2_B  VCMI VDD  sg13_lv_pmos w=96u   l=0.13u ng=24
 * below VSS when T first shares its charge with G. B11 holds X at VDD while
 * the switch is on, because B9 alone would leave X at VDD-Vt and more than
 * VDD across B9 for inputs above 0.75 V. B10 is narrow so that X falls no
-* faster than G at turn-off. B1 and B2 recharge the capacitor within the
-* off phase at ss. The capacitor on P slows its overshoot at turn-on.
+* faster than G at turn-off, except on the track switches, where 1 um left
+* the switch conducting at the CLKC edge at ff (SP 2.3 mV short). With 4 um,
+* G is below the input 0.1 ns after PH2 rises and B9 still sees at most
+* 1.17 V at ff. B1 and B2 recharge the capacitor within the off phase at
+* ss. The capacitor on P slows its overshoot at turn-on.
 * track switch of SP, from VINN
 XCBTN  TTN  BTN    cap_cmim w=32u l=32u
 XBTN1  BTN  PH1_B  VSS  VSS  sg13_lv_nmos w=8u    l=0.13u ng=2
@@ -146,7 +150,7 @@ XBTN6  PTN  PH1    VDD  VDD  sg13_lv_pmos w=2u    l=0.13u
 XBTN7  PTN  PH1    BTN  VSS  sg13_lv_nmos w=8u    l=0.13u ng=2
 XBTN8  PTN  GTN    BTN  VSS  sg13_lv_nmos w=1u    l=0.13u
 XBTN9  GTN  VDD    XTN  VSS  sg13_lv_nmos w=24u   l=0.13u ng=6
-XBTN10 XTN  PH1_B  VSS  VSS  sg13_lv_nmos w=1u    l=0.13u
+XBTN10 XTN  PH1_B  VSS  VSS  sg13_lv_nmos w=4u    l=0.13u
 XBTN11 XTN  PH1_B  VDD  VDD  sg13_lv_pmos w=1u    l=0.13u
 
 * track switch of SN, from VINP
@@ -160,7 +164,7 @@ XBTP6  PTP  PH1    VDD  VDD  sg13_lv_pmos w=2u    l=0.13u
 XBTP7  PTP  PH1    BTP  VSS  sg13_lv_nmos w=8u    l=0.13u ng=2
 XBTP8  PTP  GTP    BTP  VSS  sg13_lv_nmos w=1u    l=0.13u
 XBTP9  GTP  VDD    XTP  VSS  sg13_lv_nmos w=24u   l=0.13u ng=6
-XBTP10 XTP  PH1_B  VSS  VSS  sg13_lv_nmos w=1u    l=0.13u
+XBTP10 XTP  PH1_B  VSS  VSS  sg13_lv_nmos w=4u    l=0.13u
 XBTP11 XTP  PH1_B  VDD  VDD  sg13_lv_pmos w=1u    l=0.13u
 
 * hold switches, from VCMI
@@ -177,26 +181,44 @@ XBHD9  GHD  VDD    XHD  VSS  sg13_lv_nmos w=72u   l=0.13u ng=18
 XBHD10 XHD  PH2_B  VSS  VSS  sg13_lv_nmos w=3u    l=0.13u
 XBHD11 XHD  PH2_B  VDD  VDD  sg13_lv_pmos w=1u    l=0.13u
 
+* hold switch of RP, from REFP
+* The VCMI bootstrap scaled to its switch. The P capacitor shrinks with B7,
+* which puts G 25 ps (ss) and 11 ps (ff) ahead of the VCMI switch's G.
+XCBRH  TRH  BRH    cap_cmim w=22u l=22u
+XBRH1  BRH  PH2_B  VSS  VSS  sg13_lv_nmos w=2u    l=0.13u
+XBRH2  TRH  GRH    VDD  TRH  sg13_lv_pmos w=2u    l=0.13u
+XBRH3  BRH  GRH    REFP VSS  sg13_lv_nmos w=6u    l=0.13u ng=2
+XBRH4  BRH  PH2    REFP VSS  sg13_lv_nmos w=0.5u  l=0.13u
+XBRH5  GRH  PRH    TRH  TRH  sg13_lv_pmos w=10u   l=0.13u ng=2
+XBRH6  PRH  PH2    VDD  VDD  sg13_lv_pmos w=2u    l=0.13u
+XBRH7  PRH  PH2    BRH  VSS  sg13_lv_nmos w=4u    l=0.13u
+XBRH8  PRH  GRH    BRH  VSS  sg13_lv_nmos w=0.5u  l=0.13u
+XBRH9  GRH  VDD    XRH  VSS  sg13_lv_nmos w=10u   l=0.13u ng=2
+XBRH10 XRH  PH2_B  VSS  VSS  sg13_lv_nmos w=0.5u  l=0.13u
+XBRH11 XRH  PH2_B  VDD  VDD  sg13_lv_pmos w=0.5u  l=0.13u
+
 * ----------------------------------------------------------------------------
 * Reference switches
 * ----------------------------------------------------------------------------
-* The hold switches are sized with the sources for equal droop per gate
-* (about 19 ohm for four units at tt), not for the step alone.
-* RP swap: REFN in track, REFP in hold
+* Every switch that conducts in hold is sized for equal droop per gate, 16 ohm
+* for four units at tt, not for the step alone.
+* RP swap: REFN in track, REFP in hold through a bootstrapped switch, since a
+* plain gate at 0.35 V gave 3 times the resistance of the REFN switches at ss
 XFRPT  BRP  PH1    REFN VSS  sg13_lv_nmos w=20u   l=0.13u ng=4
 XFRPTP BRP  PH1_B  REFN VDD  sg13_lv_pmos w=5u    l=0.13u
-XFRPH  BRP  PH2    REFP VSS  sg13_lv_nmos w=64u   l=0.13u ng=16
+XFRPH  BRP  GRH    REFP VSS  sg13_lv_nmos w=52u   l=0.13u ng=13  $ 16 ohm at tt, 824 ohm um
 XFRPHP BRP  PH2_B  REFP VDD  sg13_lv_pmos w=16u   l=0.13u ng=4
 
 * RN swap: REFP in track, REFN in hold
 XFRNT  BRN  PH1    REFP VSS  sg13_lv_nmos w=40u   l=0.13u ng=8
 XFRNTP BRN  PH1_B  REFP VDD  sg13_lv_pmos w=10u   l=0.13u ng=2
-XFRNH  BRN  PH2    REFN VSS  sg13_lv_nmos w=32u   l=0.13u ng=8
-XFRNHP BRN  PH2_B  REFN VDD  sg13_lv_pmos w=8u    l=0.13u ng=2
+XFRNH  BRN  PH2    REFN VSS  sg13_lv_nmos w=40u   l=0.13u ng=10  $ 16 ohm at tt, 640 ohm um
+XFRNHP BRN  PH2_B  REFN VDD  sg13_lv_pmos w=10u   l=0.13u ng=2
 
-* fixed halves, always on, with the resistance of the RN hold switch
-XFRP   FRP  VDD    REFN VSS  sg13_lv_nmos w=32u   l=0.13u ng=8
-XFRN   FRN  VDD    REFN VSS  sg13_lv_nmos w=32u   l=0.13u ng=8
+* fixed halves and CM, always on, 10 um a unit like the RN hold switch
+XFRP   FRP  VDD    REFN VSS  sg13_lv_nmos w=40u   l=0.13u ng=10
+XFRN   FRN  VDD    REFN VSS  sg13_lv_nmos w=40u   l=0.13u ng=10
+XFCM   FCM  VDD    VSS  VSS  sg13_lv_nmos w=140u  l=0.13u ng=35
 
 * ----------------------------------------------------------------------------
 * Estimated wiring
@@ -208,6 +230,7 @@ XWBRP  BRP  VSS  cparasitic c=10f
 XWBRN  BRN  VSS  cparasitic c=10f
 XWFRP  FRP  VSS  cparasitic c=10f
 XWFRN  FRN  VSS  cparasitic c=10f
+XWFCM  FCM  VSS  cparasitic c=35f
 
 * bootstrap nodes
 XWGTN  GTN  VSS  cparasitic c=8f
@@ -228,4 +251,10 @@ XWBHD  BHD  VSS  cparasitic c=6f
 XWPHD  PHD  VSS  cparasitic c=1f
 XCPHD  PHD  VSS  cap_cmim w=5u l=5u
 XWXHD  XHD  VSS  cparasitic c=1f
+XWGRH  GRH  VSS  cparasitic c=2f
+XWTRH  TRH  VSS  cparasitic c=1f
+XWBRH  BRH  VSS  cparasitic c=2f
+XWPRH  PRH  VSS  cparasitic c=1f
+XCPRH  PRH  VSS  cap_cmim w=2u l=2u
+XWXRH  XRH  VSS  cparasitic c=1f
 .ends track_hold
