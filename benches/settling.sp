@@ -11,6 +11,7 @@
 
 .include cells/comparator_array.spice
 .param vdiff=0.4 alternate=0 hold=2.45n
+.param rin=25 rcmi=0.4 rrefp=3 rrefn=1 rcm=50
 .csparam vdd={vdd}
 
 * ----------------------------------------------------------------------------
@@ -28,16 +29,17 @@ RCK   clks  clk   50
 * The input changes 3.1 ns after each rising CLK edge, in the track phase.
 VINP  vinps 0     pulse({0.7+vdiff/2} {0.7+(1-2*alternate)*vdiff/2} 4.1n 50p 50p 4.95n 10n)
 VINN  vinns 0     pulse({0.7-vdiff/2} {0.7-(1-2*alternate)*vdiff/2} 4.1n 50p 50p 4.95n 10n)
-RINP  vinps vinp  25
-RINN  vinns vinn  25
+* Source impedances sit at the tops of the datasheet ranges.
+RINP  vinps vinp  {rin}
+RINN  vinns vinn  {rin}
 VCMI  vcmis 0     0.7
 VREP  refps 0     0.35
 VREN  refns 0     0
 VCM   vcms  0     0.9
-RCMI  vcmis vcmi  7
-RREP  refps refp  50
-RREN  refns refn  17
-RCM   vcms  vcm   50
+RCMI  vcmis vcmi  {rcmi}
+RREP  refps refp  {rrefp}
+RREN  refns refn  {rrefn}
+RCM   vcms  vcm   {rcm}
 
 * ----------------------------------------------------------------------------
 * Front end
@@ -90,6 +92,7 @@ XWCC  clkc  0     cparasitic c=20f
 .control
 option method=gear reltol=1e-4
 save clk clkc ph1e ph1 ph2 sp sn rp rn cm vcm vinp vinn xth.bsp xth.bsn vddk vddk#branch
+save xth.ghd xarr.xc8.xin.tail xarr.xc15.xin.tail
 let half = vdd/2
 
 * ============================================================================
@@ -129,6 +132,16 @@ set a_sn = "$&a_sn"
 set a_rp = "$&a_rp"
 set a_rn = "$&a_rn"
 set a_cm = "$&a_cm"
+
+* tails of cells 8 and 15 across the hold phase before the edge
+set t_ph2 = "$&a_ph2"
+meas tran a_tail8_ph2   find v(xarr.xc8.xin.tail)  at=$t_ph2
+meas tran a_tail8_edge  find v(xarr.xc8.xin.tail)  at=$t_edge
+meas tran a_tail15_ph2  find v(xarr.xc15.xin.tail) at=$t_ph2
+meas tran a_tail15_edge find v(xarr.xc15.xin.tail) at=$t_edge
+let tail8_rise_mv  = (a_tail8_edge - a_tail8_ph2)*1000
+let tail15_rise_mv = (a_tail15_edge - a_tail15_ph2)*1000
+print a_tail8_edge a_tail15_edge tail8_rise_mv tail15_rise_mv
 
 * ============================================================================
 * Run B, static input, array held in reset, long hold

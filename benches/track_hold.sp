@@ -6,8 +6,8 @@
 * Run A clocks the comparators, run B holds CLKC low for the settled hold
 * values, run C takes the static crossing case (VINP 0.9 V, VINN 0.5 V) and
 * run D alternates full scale every cycle for the previous-sample
-* coefficient. The sources have the datasheet impedances (VCMI 7 ohm, REFN
-* 17 ohm, REFP 50 ohm). About 150 s of CPU at tt for the deck.
+* coefficient. The sources sit at the tops of the datasheet ranges (VCMI
+* 0.4 ohm, REFN 1 ohm, REFP 3 ohm). About 150 s of CPU at tt for the deck.
 
 .include cells/comparator_array.spice
 .param vdiff=0.375 vcmi=0.7 vrefp=0.35 vrefn=0 vcm=0.9 clkc_on=1 alternate=0
@@ -30,9 +30,9 @@ VREFN refns 0     {vrefn}
 VVCM  vcms  0     {vcm}
 RINP  vinps vinp  25
 RINN  vinns vinn  25
-RCMI  vcmis vcmi  7
-RREFP refps refp  50
-RREFN refns refn  17
+RCMI  vcmis vcmi  0.4
+RREFP refps refp  3
+RREFN refns refn  1
 RVCM  vcms  vcm   50
 
 * ----------------------------------------------------------------------------
