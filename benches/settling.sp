@@ -92,7 +92,7 @@ XWCC  clkc  0     cparasitic c=20f
 .control
 option method=gear reltol=1e-4
 save clk clkc ph1e ph1 ph2 sp sn rp rn cm vcm vinp vinn xth.bsp xth.bsn vddk vddk#branch
-save xth.ghd xarr.xc8.xin.tail xarr.xc15.xin.tail
+save xarr.xc8.xin.tail xarr.xc15.xin.tail
 let half = vdd/2
 
 * ============================================================================

@@ -82,6 +82,8 @@ XMT   KB   CLK  VSS  VSS  sg13_lv_nmos w=4u   l=0.13u ng=2
 * is off with no channel charge before hold begins. A floating tail kept
 * recharging through the units in hold and pulled the held nets until CLK
 * rose. The wells sit on DL and DR because this subcircuit has no VDD pin.
+* The tail then falls about 0.45 V before the units conduct, which costs
+* about 70 ps of decision time at ss.
 XPTL  TAIL CLK  DL   DL   sg13_lv_pmos w=1u   l=0.13u       $ TAIL within 7 mV (ss) and 11 mV (ff) of VDD as hold begins
 XPTR  TAIL CLK  DR   DR   sg13_lv_pmos w=1u   l=0.13u
 
