@@ -6,7 +6,7 @@ SIGNOFF ?= signoff
 CONFIG  := signoff/flash4.toml
 DRAWN   := signoff/comparator.toml
 
-.PHONY: all generated encoder layout test signoff check bench conversion corners crossings clean
+.PHONY: all generated encoder layout test signoff check bench conversion corners crossings pin-ends clean
 
 BENCH   ?= ramp64
 CORNER  ?= tt
@@ -75,6 +75,12 @@ corners: all
 # ----------------------------------------------------------------------------
 crossings: all
 	SIGNOFF=$(SIGNOFF) bash benches/crossings.sh
+
+# ----------------------------------------------------------------------------
+# Thresholds at the ends of the pin impedance ranges, outside CI
+# ----------------------------------------------------------------------------
+pin-ends: all
+	SIGNOFF=$(SIGNOFF) bash benches/pin_ends.sh
 
 clean:
 	rm -rf build

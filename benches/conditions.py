@@ -1,10 +1,13 @@
 # ============================================================================
 # conditions.py               the benches' conditions file, read in Python
 # ============================================================================
+import os
 import re
 from pathlib import Path
 
-FILE = Path(__file__).resolve().parent / "conditions.spice"
+# FLASH4_CONDITIONS names another file for runs at other ends of the pin ranges
+FILE = Path(os.environ.get("FLASH4_CONDITIONS",
+                           Path(__file__).resolve().parent / "conditions.spice")).resolve()
 SUFFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6,
             "g": 1e9}
 LINE = re.compile(r"^\.param\s+(\w+)\s*=\s*([-+0-9.eE]+)(meg|[fpnumkg])?\s*(\$.*)?$", re.I)

@@ -22,11 +22,13 @@
 .param cm_error   = 3m       $ input common mode within this of VCMI
 
 * ----------------------------------------------------------------------------
-* Source impedances
+* Source impedances, the top of each pin's range
 * ----------------------------------------------------------------------------
+* Every range starts at zero. VCMI, REFP and REFN carry the tails' kick in
+* hold, and their tops are 84 ohm times the gates that each serves.
 .param r_clk      = 50
 .param r_in       = 25       $ each input leg
-.param r_vcmi     = 7
-.param r_refp     = 50
-.param r_refn     = 17
+.param r_vcmi     = 0.4      $ 210 gates
+.param r_refp     = 3        $ 28 gates
+.param r_refn     = 1        $ 84 gates
 .param r_vcm      = 50

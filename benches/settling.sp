@@ -10,8 +10,9 @@
 * array in reset throughout. About 5 minutes of CPU at ss.
 
 .include cells/comparator_array.spice
+.include cells/front_end.spice
+.include $ROOT/benches/conditions.spice
 .param vdiff=0.4 alternate=0 hold=2.45n
-.param rin=25 rcmi=0.4 rrefp=3 rrefn=1 rcm=50
 .csparam vdd={vdd}
 
 * ----------------------------------------------------------------------------
@@ -21,25 +22,25 @@ VDD   vdd   0     {vdd}
 VDDK  vddk  0     {vdd}
 VCK   clks  0     pwl(0 0 1n 0 1.05n {vdd} 3.5n {vdd} 3.55n 0 6n 0 6.05n {vdd} 8.5n {vdd}
 +                     8.55n 0 11n 0 11.05n {vdd} {11.05e-9+hold} {vdd} {11.1e-9+hold} 0)
-RCK   clks  clk   50
+RCK   clks  clk   {r_clk}
 
 * ----------------------------------------------------------------------------
 * Input and references
 * ----------------------------------------------------------------------------
 * The input changes 3.1 ns after each rising CLK edge, in the track phase.
-VINP  vinps 0     pulse({0.7+vdiff/2} {0.7+(1-2*alternate)*vdiff/2} 4.1n 50p 50p 4.95n 10n)
-VINN  vinns 0     pulse({0.7-vdiff/2} {0.7-(1-2*alternate)*vdiff/2} 4.1n 50p 50p 4.95n 10n)
+VINP  vinps 0     pulse({vcmi+vdiff/2} {vcmi+(1-2*alternate)*vdiff/2} 4.1n 50p 50p 4.95n 10n)
+VINN  vinns 0     pulse({vcmi-vdiff/2} {vcmi-(1-2*alternate)*vdiff/2} 4.1n 50p 50p 4.95n 10n)
 * Source impedances sit at the tops of the datasheet ranges.
-RINP  vinps vinp  {rin}
-RINN  vinns vinn  {rin}
-VCMI  vcmis 0     0.7
-VREP  refps 0     0.35
+RINP  vinps vinp  {r_in}
+RINN  vinns vinn  {r_in}
+VCMI  vcmis 0     {vcmi}
+VREP  refps 0     {vref}
 VREN  refns 0     0
-VCM   vcms  0     0.9
-RCMI  vcmis vcmi  {rcmi}
-RREP  refps refp  {rrefp}
-RREN  refns refn  {rrefn}
-RCM   vcms  vcm   {rcm}
+VCM   vcms  0     {vcm}
+RCMI  vcmis vcmi  {r_vcmi}
+RREP  refps refp  {r_refp}
+RREN  refns refn  {r_refn}
+RCM   vcms  vcm   {r_vcm}
 
 * ----------------------------------------------------------------------------
 * Front end
@@ -47,10 +48,10 @@ RCM   vcms  vcm   {rcm}
 XCK   clk ph1e ph1e_b ph1 ph1_b ph2 ph2_b clkc clkd vddk 0 clock_buffer
 XTH   vinp vinn vcmi refp refn vcm ph1e ph1e_b ph1 ph1_b ph2 ph2_b sp sn rp rn cm vddk 0
 +     track_hold
-XARR  sp sn rp rn cm clka
+XBUS  sp sn rp rn cm clka
 +     t1p t1n t2p t2n t3p t3n t4p t4n t5p t5n t6p t6n t7p t7n t8p t8n
 +     t9p t9n t10p t10n t11p t11n t12p t12n t13p t13n t14p t14n t15p t15n
-+     vdd 0 comparator_array
++     vdd 0 array_bus
 XSR1  t1p  t1n  q1  vdd 0 sr_latch
 XSR2  t2p  t2n  q2  vdd 0 sr_latch
 XSR3  t3p  t3n  q3  vdd 0 sr_latch
@@ -92,7 +93,7 @@ XWCC  clkc  0     cparasitic c=20f
 .control
 option method=gear reltol=1e-4
 save clk clkc ph1e ph1 ph2 sp sn rp rn cm vcm vinp vinn xth.bsp xth.bsn vddk vddk#branch
-save xarr.xc8.xin.tail xarr.xc15.xin.tail
+save xbus.xarr.xc8.xin.tail xbus.xarr.xc15.xin.tail
 let half = vdd/2
 
 * ============================================================================
@@ -135,10 +136,10 @@ set a_cm = "$&a_cm"
 
 * tails of cells 8 and 15 across the hold phase before the edge
 set t_ph2 = "$&a_ph2"
-meas tran a_tail8_ph2   find v(xarr.xc8.xin.tail)  at=$t_ph2
-meas tran a_tail8_edge  find v(xarr.xc8.xin.tail)  at=$t_edge
-meas tran a_tail15_ph2  find v(xarr.xc15.xin.tail) at=$t_ph2
-meas tran a_tail15_edge find v(xarr.xc15.xin.tail) at=$t_edge
+meas tran a_tail8_ph2   find v(xbus.xarr.xc8.xin.tail)  at=$t_ph2
+meas tran a_tail8_edge  find v(xbus.xarr.xc8.xin.tail)  at=$t_edge
+meas tran a_tail15_ph2  find v(xbus.xarr.xc15.xin.tail) at=$t_ph2
+meas tran a_tail15_edge find v(xbus.xarr.xc15.xin.tail) at=$t_edge
 let tail8_rise_mv  = (a_tail8_edge - a_tail8_ph2)*1000
 let tail15_rise_mv = (a_tail15_edge - a_tail15_ph2)*1000
 print a_tail8_edge a_tail15_edge tail8_rise_mv tail15_rise_mv
