@@ -42,3 +42,13 @@ def test_garbled_file_fails(tmp_path, text):
 def test_missing_file_fails(tmp_path):
     with pytest.raises(conditions.ConditionsError, match="missing"):
         conditions.read(tmp_path / "none.spice")
+
+
+def test_another_file_by_environment(monkeypatch, tmp_path):
+    path = tmp_path / "ends.spice"
+    path.write_text(".param r_vcmi = 1m\n")
+    monkeypatch.setenv("FLASH4_CONDITIONS", str(path))
+    other = importlib.util.module_from_spec(SPEC)
+    SPEC.loader.exec_module(other)
+    assert other.FILE == path.resolve()
+    assert other.read() == {"r_vcmi": pytest.approx(1e-3)}
