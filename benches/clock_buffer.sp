@@ -30,16 +30,16 @@ XCB   clk ph1e ph1e_b ph1 ph1_b ph2 ph2_b clkc clkd vdd 0 clock_buffer
 * Gate charge over VDD at tt, from the widths in track_hold.spice and the
 * measured 0.93 to 1.36 fF/um of nMOS and 0.86 to 1.10 fF/um of pMOS at
 * their source levels.
-*   PH1E    nMOS reset 300u
-*   PH1E_B  pMOS reset 1200u
-*   PH1     reference track 60u, bootstrap 32u
-*   PH1_B   track pMOS 100u, reference 15u, bootstrap 20u
+*   PH1E    nMOS reset 480u
+*   PH1E_B  pMOS reset 1920u
+*   PH1     reference track 60u, bootstrap 51u
+*   PH1_B   track pMOS 160u, reference 15u, bootstrap 32u
 *   PH2     reference hold 96u, bootstrap 28u
 *   PH2_B   hold pMOS 192u, reference 24u, bootstrap 20u
-XLE   ph1e    0   cparasitic c=280f
-XLEB  ph1e_b  0   cparasitic c=1.32p
-XL1   ph1     0   cparasitic c=100f
-XL1B  ph1_b   0   cparasitic c=145f
+XLE   ph1e    0   cparasitic c=450f
+XLEB  ph1e_b  0   cparasitic c=2.11p
+XL1   ph1     0   cparasitic c=120f
+XL1B  ph1_b   0   cparasitic c=220f
 XL2   ph2     0   cparasitic c=145f
 XL2B  ph2_b   0   cparasitic c=240f
 

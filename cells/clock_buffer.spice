@@ -8,7 +8,7 @@
 * predriver a third, so a new load is met by overriding that width alone.
 
 .subckt clock_buffer CLK PH1E PH1E_B PH1 PH1_B PH2 PH2_B CLKC CLKD VDD VSS
-+ wph1e=16u wph1eb=64u wph1=18u wph1b=18u wph2=18u wph2b=18u wclkc=14u
++ wph1e=24u wph1eb=100u wph1=18u wph1b=18u wph2=18u wph2b=18u wclkc=14u
 
 * predriver and aligner widths
 * Each predriver pair carries cross-coupled aligner inverters. At an eighth

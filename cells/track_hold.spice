@@ -97,28 +97,31 @@ XCCM14 CM   FCM  cap_cmim w=18.68u l=18.68u
 * ----------------------------------------------------------------------------
 * Top-plate reset to VCM, on PH1E
 * ----------------------------------------------------------------------------
-* 20 um pMOS and 5 um nMOS a unit, about 14 ohm on SP at ss. Only the pMOS
-* conducts at 0.9 V there, and the nMOS cancels part of the PH1E_B feedthrough.
-XRSPP  SP   PH1E_B VCM VDD  sg13_lv_pmos w=300u  l=0.13u ng=15
-XRSPN  SP   PH1E   VCM VSS  sg13_lv_nmos w=75u   l=0.13u ng=15
-XRSNP  SN   PH1E_B VCM VDD  sg13_lv_pmos w=300u  l=0.13u ng=15
-XRSNN  SN   PH1E   VCM VSS  sg13_lv_nmos w=75u   l=0.13u ng=15
-XRRPP  RP   PH1E_B VCM VDD  sg13_lv_pmos w=160u  l=0.13u ng=8
-XRRPN  RP   PH1E   VCM VSS  sg13_lv_nmos w=40u   l=0.13u ng=8
-XRRNP  RN   PH1E_B VCM VDD  sg13_lv_pmos w=160u  l=0.13u ng=8
-XRRNN  RN   PH1E   VCM VSS  sg13_lv_nmos w=40u   l=0.13u ng=8
-XRCMP  CM   PH1E_B VCM VDD  sg13_lv_pmos w=280u  l=0.13u ng=14
-XRCMN  CM   PH1E   VCM VSS  sg13_lv_nmos w=70u   l=0.13u ng=14
+* 32 um pMOS and 8 um nMOS a unit, about 9 ohm on SP at ss, for a
+* previous-sample memory near 0.5 % at ss. Only the pMOS conducts at 0.9 V
+* there, and the nMOS cancels part of the PH1E_B feedthrough.
+XRSPP  SP   PH1E_B VCM VDD  sg13_lv_pmos w=480u  l=0.13u ng=24
+XRSPN  SP   PH1E   VCM VSS  sg13_lv_nmos w=120u   l=0.13u ng=24
+XRSNP  SN   PH1E_B VCM VDD  sg13_lv_pmos w=480u  l=0.13u ng=24
+XRSNN  SN   PH1E   VCM VSS  sg13_lv_nmos w=120u   l=0.13u ng=24
+XRRPP  RP   PH1E_B VCM VDD  sg13_lv_pmos w=256u  l=0.13u ng=13
+XRRPN  RP   PH1E   VCM VSS  sg13_lv_nmos w=64u   l=0.13u ng=13
+XRRNP  RN   PH1E_B VCM VDD  sg13_lv_pmos w=256u  l=0.13u ng=13
+XRRNN  RN   PH1E   VCM VSS  sg13_lv_nmos w=64u   l=0.13u ng=13
+XRCMP  CM   PH1E_B VCM VDD  sg13_lv_pmos w=448u  l=0.13u ng=22
+XRCMN  CM   PH1E   VCM VSS  sg13_lv_nmos w=112u   l=0.13u ng=22
 
 * ----------------------------------------------------------------------------
 * Signal switches, nMOS gate bootstrapped
 * ----------------------------------------------------------------------------
 * track, VINN to SP bottom plates and VINP to SN bottom plates
-* about 14 ohm at ss, so the 25 ohm source sets most of the track time constant
-XSTN   BSP  GTN    VINN VSS  sg13_lv_nmos w=100u  l=0.13u ng=20
-XSTNP  BSP  PH1_B  VINN VDD  sg13_lv_pmos w=50u   l=0.13u ng=10
-XSTP   BSN  GTP    VINP VSS  sg13_lv_nmos w=100u  l=0.13u ng=20
-XSTPP  BSN  PH1_B  VINP VDD  sg13_lv_pmos w=50u   l=0.13u ng=10
+* about 9 ohm at ss, with the reset switches 1.6 times their first widths, so
+* that the memory of a full-scale input near Nyquist moves no transition by
+* more than about 4 mV at ss
+XSTN   BSP  GTN    VINN VSS  sg13_lv_nmos w=160u  l=0.13u ng=32
+XSTNP  BSP  PH1_B  VINN VDD  sg13_lv_pmos w=80u   l=0.13u ng=16
+XSTP   BSN  GTP    VINP VSS  sg13_lv_nmos w=160u  l=0.13u ng=32
+XSTPP  BSN  PH1_B  VINP VDD  sg13_lv_pmos w=80u   l=0.13u ng=16
 
 * hold, VCMI to both bottom plates from one bootstrap, since VCMI is the
 * source of both. 4.4 ohm at tt (845 ohm um), 15 units.
@@ -140,32 +143,32 @@ XSHPP  BSN  PH2_B  VCMI VDD  sg13_lv_pmos w=96u   l=0.13u ng=24
 * 1.17 V at ff. B1 and B2 recharge the capacitor within the off phase at
 * ss. The capacitor on P slows its overshoot at turn-on.
 * track switch of SP, from VINN
-XCBTN  TTN  BTN    cap_cmim w=32u l=32u
-XBTN1  BTN  PH1_B  VSS  VSS  sg13_lv_nmos w=8u    l=0.13u ng=2
-XBTN2  TTN  GTN    VDD  TTN  sg13_lv_pmos w=8u    l=0.13u ng=2
-XBTN3  BTN  GTN    VINN VSS  sg13_lv_nmos w=16u   l=0.13u ng=4
-XBTN4  BTN  PH1    VINN VSS  sg13_lv_nmos w=6u    l=0.13u
-XBTN5  GTN  PTN    TTN  TTN  sg13_lv_pmos w=24u   l=0.13u ng=6
-XBTN6  PTN  PH1    VDD  VDD  sg13_lv_pmos w=2u    l=0.13u
-XBTN7  PTN  PH1    BTN  VSS  sg13_lv_nmos w=8u    l=0.13u ng=2
-XBTN8  PTN  GTN    BTN  VSS  sg13_lv_nmos w=1u    l=0.13u
-XBTN9  GTN  VDD    XTN  VSS  sg13_lv_nmos w=24u   l=0.13u ng=6
-XBTN10 XTN  PH1_B  VSS  VSS  sg13_lv_nmos w=4u    l=0.13u
-XBTN11 XTN  PH1_B  VDD  VDD  sg13_lv_pmos w=1u    l=0.13u
+XCBTN  TTN  BTN    cap_cmim w=40.5u l=40.5u
+XBTN1  BTN  PH1_B  VSS  VSS  sg13_lv_nmos w=12.8u    l=0.13u ng=3
+XBTN2  TTN  GTN    VDD  TTN  sg13_lv_pmos w=12.8u    l=0.13u ng=3
+XBTN3  BTN  GTN    VINN VSS  sg13_lv_nmos w=25.6u   l=0.13u ng=6
+XBTN4  BTN  PH1    VINN VSS  sg13_lv_nmos w=9.6u    l=0.13u
+XBTN5  GTN  PTN    TTN  TTN  sg13_lv_pmos w=38.4u   l=0.13u ng=10
+XBTN6  PTN  PH1    VDD  VDD  sg13_lv_pmos w=3.2u    l=0.13u
+XBTN7  PTN  PH1    BTN  VSS  sg13_lv_nmos w=12.8u    l=0.13u ng=3
+XBTN8  PTN  GTN    BTN  VSS  sg13_lv_nmos w=1.6u    l=0.13u
+XBTN9  GTN  VDD    XTN  VSS  sg13_lv_nmos w=38.4u   l=0.13u ng=10
+XBTN10 XTN  PH1_B  VSS  VSS  sg13_lv_nmos w=6.4u    l=0.13u
+XBTN11 XTN  PH1_B  VDD  VDD  sg13_lv_pmos w=1.6u    l=0.13u
 
 * track switch of SN, from VINP
-XCBTP  TTP  BTP    cap_cmim w=32u l=32u
-XBTP1  BTP  PH1_B  VSS  VSS  sg13_lv_nmos w=8u    l=0.13u ng=2
-XBTP2  TTP  GTP    VDD  TTP  sg13_lv_pmos w=8u    l=0.13u ng=2
-XBTP3  BTP  GTP    VINP VSS  sg13_lv_nmos w=16u   l=0.13u ng=4
-XBTP4  BTP  PH1    VINP VSS  sg13_lv_nmos w=6u    l=0.13u
-XBTP5  GTP  PTP    TTP  TTP  sg13_lv_pmos w=24u   l=0.13u ng=6
-XBTP6  PTP  PH1    VDD  VDD  sg13_lv_pmos w=2u    l=0.13u
-XBTP7  PTP  PH1    BTP  VSS  sg13_lv_nmos w=8u    l=0.13u ng=2
-XBTP8  PTP  GTP    BTP  VSS  sg13_lv_nmos w=1u    l=0.13u
-XBTP9  GTP  VDD    XTP  VSS  sg13_lv_nmos w=24u   l=0.13u ng=6
-XBTP10 XTP  PH1_B  VSS  VSS  sg13_lv_nmos w=4u    l=0.13u
-XBTP11 XTP  PH1_B  VDD  VDD  sg13_lv_pmos w=1u    l=0.13u
+XCBTP  TTP  BTP    cap_cmim w=40.5u l=40.5u
+XBTP1  BTP  PH1_B  VSS  VSS  sg13_lv_nmos w=12.8u    l=0.13u ng=3
+XBTP2  TTP  GTP    VDD  TTP  sg13_lv_pmos w=12.8u    l=0.13u ng=3
+XBTP3  BTP  GTP    VINP VSS  sg13_lv_nmos w=25.6u   l=0.13u ng=6
+XBTP4  BTP  PH1    VINP VSS  sg13_lv_nmos w=9.6u    l=0.13u
+XBTP5  GTP  PTP    TTP  TTP  sg13_lv_pmos w=38.4u   l=0.13u ng=10
+XBTP6  PTP  PH1    VDD  VDD  sg13_lv_pmos w=3.2u    l=0.13u
+XBTP7  PTP  PH1    BTP  VSS  sg13_lv_nmos w=12.8u    l=0.13u ng=3
+XBTP8  PTP  GTP    BTP  VSS  sg13_lv_nmos w=1.6u    l=0.13u
+XBTP9  GTP  VDD    XTP  VSS  sg13_lv_nmos w=38.4u   l=0.13u ng=10
+XBTP10 XTP  PH1_B  VSS  VSS  sg13_lv_nmos w=6.4u    l=0.13u
+XBTP11 XTP  PH1_B  VDD  VDD  sg13_lv_pmos w=1.6u    l=0.13u
 
 * hold switches, from VCMI
 XCBHD  THD  BHD    cap_cmim w=59u l=59u
