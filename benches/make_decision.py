@@ -19,11 +19,12 @@ OVERDRIVE = 0.005
 TIMED_CYCLES = 8
 DELAY = 1.5e-9           # a full track phase from the operating point
 PERIOD = CONDITIONS["period"]
-WARM_UP = 2              # cycles at the same input ahead of the measured one
-MEASURED = WARM_UP + 1
-STOP = f"{(CONDITIONS['first_edge'] + DELAY + WARM_UP * PERIOD) * 1e9 + 3.1:g}n"   # CLKC falls near 5.3 ns at ss
+FIRST_WARM_UP = 2        # from the operating point to the first measured cycle
+STEP_WARM_UP = 2         # at each new bisection input ahead of its measured cycle
+WARM_UP = 2              # at each timed input ahead of its first measured cycle
+PAUSE = 3.1e-9           # after the measured CLK edge; CLKC falls near 2.9 ns at ss
 MARGIN = 50e-12          # decision read this long before CLKC falls
-CPU_NOTE = "About 11 min of CPU at ss, at 0 C and at 85 C alike."
+CPU_NOTE = "About 10.5 min of CPU at ss, at 0 C and at 85 C alike."
 
 
 def programming(k):
@@ -65,6 +66,49 @@ def cell(k):
     return lines
 
 
+def edges():
+    """Rising CLK edges of the measured cycles, bisection steps first.
+
+    The timed cycles come in two runs of TIMED_CYCLES/2 at one sign each, so
+    only the first of a run follows a change of input.
+    """
+    edge = CONDITIONS["first_edge"] + DELAY + FIRST_WARM_UP * PERIOD
+    measured = [edge]
+    for _ in range(STEPS - 1):
+        edge += (STEP_WARM_UP + 1) * PERIOD
+        measured.append(edge)
+    for cycle in range(TIMED_CYCLES):
+        edge += ((WARM_UP + 1) if cycle % (TIMED_CYCLES // 2) == 0 else 1) * PERIOD
+        measured.append(edge)
+    return measured
+
+
+def cycles():
+    """Clock cycles of the whole run, warm-up included."""
+    return round((edges()[-1] - CONDITIONS["first_edge"] - DELAY) / PERIOD) + 1
+
+
+def advance():
+    """Pause after the next measured cycle and run up to it."""
+    return [
+        "  let edge = edges[index]",
+        "  let index = index + 1",
+        f"  let pause = edge + {PAUSE:g}",
+        "  stop when time = $&pause",
+        "  if running = 0",
+        f"    tran 10p {edges()[-1] + PAUSE + 0.1e-9:.4e}",
+        "    let running = 1",
+        "  else",
+        "    resume",
+        "  end",
+        "  let reached = time[length(time) - 1]",
+        "  if reached > pause + 1p or reached < pause - 1p",
+        "    echo \"Error: run paused at $&reached s, not at $&pause s\"",
+        "    quit 1",
+        "  end",
+    ]
+
+
 def control():
     cells = " ".join(str(k) for k in CELLS)
     saves = " ".join(f"v(outp{k}) v(outn{k})" for k in CELLS)
@@ -87,6 +131,12 @@ def control():
         "  let below[$k] = 0",
         "end",
         "",
+        "* one transient, paused after every measured cycle",
+        "* The next input is set at the pause, as track begins.",
+        "compose edges values " + " ".join(f"{edge:.4e}" for edge in edges()),
+        "let index = 0",
+        "let running = 0",
+        "",
         "* bisection of every threshold at once",
         "* Each decision is the sign of OUTN-OUTP just before CLKC falls, so a",
         "* cell still resolving at reset is read in the direction it is going.",
@@ -98,11 +148,11 @@ def control():
         "    alter vsp$k dc = $&positive",
         "    alter vsn$k dc = $&negative",
         "  end",
-        f"  tran 10p {STOP}",
+        *advance(),
         "  let reset = -1",
-        f"  meas tran reset when v(clkc)=$&half fall={MEASURED}",
-        "  if reset <= 0",
-        "    echo \"Error: CLKC does not fall within the run\"",
+        "  meas tran reset when v(clkc)=$&half fall=1 td=$&edge",
+        "  if reset <= edge",
+        "    echo \"Error: CLKC does not fall within the measured cycle\"",
         "    quit 1",
         "  end",
         f"  let reading = reset - {MARGIN:g}",
@@ -118,7 +168,6 @@ def control():
         "      let below[$k] = below[$k] + 1",
         "    end",
         "  end",
-        "  destroy",
         "end",
         "",
         "* bracket check",
@@ -128,26 +177,31 @@ def control():
         "    echo \"Error: threshold of cell $k outside the search bracket\"",
         "    let failures = failures + 1",
         "  end",
+        f"  let value = threshold[$k]*1e3",
+        "  echo \"threshold of cell $k: $&value mV\"",
         "end",
         "",
-        f"* alternate {OVERDRIVE * 1e3:g} mV above and below",
+        f"* {TIMED_CYCLES // 2} cycles {OVERDRIVE * 1e3:g} mV above, then {TIMED_CYCLES // 2} below",
         "let worst = 0",
         "let worst_cell = 0",
         "let sign = 1",
         "let cycle = 1",
         f"repeat {TIMED_CYCLES}",
+        f"  if cycle = {TIMED_CYCLES // 2 + 1}",
+        "    let sign = -1",
+        "  end",
         f"  foreach k {cells}",
         f"    let positive = {VCM} + (threshold[$k] + sign*{OVERDRIVE})/2",
         f"    let negative = {VCM} - (threshold[$k] + sign*{OVERDRIVE})/2",
         "    alter vsp$k dc = $&positive",
         "    alter vsn$k dc = $&negative",
         "  end",
-        f"  tran 10p {STOP}",
+        *advance(),
         "  let start = -1",
         "  let reset = -1",
-        f"  meas tran start when v(clkc)=$&half rise={MEASURED}",
-        f"  meas tran reset when v(clkc)=$&half fall={MEASURED}",
-        "  if start <= 0 or reset <= start",
+        "  meas tran start when v(clkc)=$&half rise=1 td=$&edge",
+        "  meas tran reset when v(clkc)=$&half fall=1 td=$&edge",
+        "  if start <= edge or reset <= start",
         "    echo \"Error: no whole evaluation in timed cycle $&cycle\"",
         "    quit 1",
         "  end",
@@ -161,7 +215,7 @@ def control():
         "    end",
         "    let delay = -1",
         "    let lowest = -1",
-        f"    meas tran delay trig v(clkc) val=$&half rise={MEASURED}"
+        "    meas tran delay trig v(clkc) val=$&half rise=1 td=$&edge"
         " targ winning val=$&half fall=1 td=$&start",
         "    meas tran lowest min losing from=$&start to=$&reset",
         "    if delay <= 0 or start + delay >= reset",
@@ -177,8 +231,6 @@ def control():
         "      let worst_cell = $k",
         "    end",
         "  end",
-        "  destroy",
-        "  let sign = -sign",
         "  let cycle = cycle + 1",
         "end",
         "",
@@ -188,7 +240,8 @@ def control():
         "  quit 1",
         "end",
         "let time_ns = worst*1e9",
-        "print time_ns worst_cell",
+        f"let cycles = {cycles()}",
+        "print time_ns worst_cell cycles",
         ".endc",
         ".end",
         "",
@@ -204,13 +257,15 @@ def deck():
         "* This deck is generated by benches/make_decision.py, which is the file to",
         "* edit. Every comparator gate floats in hold on its own 75 fF of cap_cmim,",
         "* reset in track as in the track-and-hold, so the tail turn-on pulls the",
-        f"* gates down as in the converter. {STEPS} runs bisect every threshold at once,",
-        f"* then {TIMED_CYCLES} runs alternate +5 mV and -5 mV beyond it. Each run has",
-        f"* {WARM_UP} warm-up cycles and a measured one at the same input, so the tails and",
-        "* drains start the measured cycle in the periodic state, not at the operating",
-        "* point, where a floating tail sits near its highest gate. The time",
-        "* runs from CLKC rising to the winning output falling, both through VDD/2,",
-        "* and a losing output that crosses VDD/2 before CLKC falls voids the run.",
+        "* gates down as in the converter. One transient, paused after every",
+        f"* measured cycle, bisects every threshold at once in {STEPS} steps and then",
+        f"* times {TIMED_CYCLES // 2} cycles at +5 mV beyond it and {TIMED_CYCLES // 2} at -5 mV. The first input",
+        f"* gets {FIRST_WARM_UP} warm-up cycles after the operating point, where a floating tail",
+        f"* sits near its highest gate, every later bisection input {STEP_WARM_UP} and each",
+        f"* timed sign {WARM_UP}, so the tails and drains start every measured cycle in the",
+        f"* periodic state of its input. {cycles()} cycles in all. The time runs from",
+        "* CLKC rising to the winning output falling, both through VDD/2, and a",
+        "* losing output that crosses VDD/2 before CLKC falls voids the run.",
         f"* {CPU_NOTE}",
         "",
         f".include $ROOT/benches/conditions.spice",
