@@ -50,23 +50,23 @@ the one supply, kept apart so that each part's power can be measured.
    * - VINP, VINN
      - input
      - 0.7 V common mode, 0.8 V peak-to-peak differential
-     - 25 ohm at most
+     - 0 to 25 ohm a leg
    * - VCMI
      - input
-     - 0.7 V, within 3 mV of the driver's output common mode
-     - 7 ohm at most
+     - 0.7 V, within 3 mV of the input's common mode
+     - 0 to 0.4 ohm
    * - REFP
      - input
      - 0.35 V
-     - 50 ohm
+     - 0 to 3 ohm
    * - REFN
      - input
      - 0 V, the reference ground
-     - 17 ohm at most
+     - 0 to 1 ohm
    * - VCM
      - input
      - 0.9 V
-     - 50 ohm
+     - 0 to 50 ohm
    * - CLK
      - input
      - 0 to VDD, 200 MHz, 50 % duty cycle
@@ -80,10 +80,16 @@ the one supply, kept apart so that each part's power can be measured.
      - 0 to VDD, binary, 5 fF load
      -
 
-The source impedances of VCMI, REFN and REFP are in inverse proportion to the
-gates they serve in hold (210, 84 and 28). The tail current of every
-comparator turns on with a kick of about 6 fC a gate, which returns through
-these sources, and equal impedance per gate makes every net droop alike.
+In hold, the kick of the comparator tails on every held net returns through
+bottom-plate switches whose width is scaled to the units they serve, about
+450 ohm times the gates served at tt, and through the array's straps. The
+switches at 0 V (REFN and VSS) have their gates at VDD, and those at VCMI and
+REFP are bootstrapped. Each pin's range keeps its source within 84 ohm times
+the gates it serves (210 on VCMI, 84 on REFN, 28 on REFP), about a sixth of
+the path. The ranges hold for the source impedance over the few hundred
+picoseconds of the kick, so decoupling close to the pins counts toward them.
+The benches use the top of every range (benches/conditions.spice), and the
+other ends are run by make pin-ends (section 4).
 
 3. Timing
 ---------

@@ -843,3 +843,261 @@ would fail at ss, so hold_gain_error holds the residue to the 11 mV that the
 budget leaves for all systematic errors, and the 3 mV line stays open
 (signoff/pending, hold_gain_residue). With the array's extracted buses in
 the front-end subcircuit the ss figure is 1.45 mV (hold_gains bench, ss).
+
+30. Floating comparator tails recharging from the held nets
+-----------------------------------------------------------
+
+After each evaluation the tail of every comparator stops near the clamp
+level and recharges through its units in weak inversion during reset,
+track and hold. The gate charge of a unit follows its channel, so a held
+net moves by::
+
+    dV = N * dQ / C
+
+with N the gates on the net, dQ the charge each gate still gives up after
+the CLKC edge and C the net's capacitance (7.9 pF of cap_cmim plus the gate
+load on SP). In the settling deck at ss (old cell, run A) the tail of cell 8
+rose from 0.547 V at PH2 to 0.630 V at the CLKC edge and that of cell 15 by
+105 mV. The recharge share of the error at the edge, run B less run C, was
+-7.5 mV on SP, -5.5 mV on RP, -0.9 mV on CM, -0.6 mV on RN and -0.4 mV on
+SN at ss, and -17.5, -14.4, -3.4, -0.9 and -1.8 mV at ff. On SP this is
+0.59 fC a gate. The nets whose gates sit highest with the deck's input (SP
+at 1.09 V, RP at 1.07 V) lose most, because their units are nearest to
+inversion.
+
+Two pMOS devices (1 um, L = 0.13 um) from DL and from DR to the tail, gated
+by CLK, now pull the tail up to the precharged drains in reset. Every unit
+then has no drain-source voltage and a gate below its source, so it holds
+no channel charge, and nothing is drawn from the held nets once hold
+begins. Their wells sit on DL and DR because the input stage has no VDD
+pin. Runs B and C then agree within 0.01 mV on every net at ss and ff.
+The tail is 7 mV (ss) and 11 mV (ff) below VDD as hold begins and still
+rises by about 25 mV before CLKC, which moves no held net because the units
+are off.
+
+31. Hold paths at the CLKC edge
+-------------------------------
+
+With the tails fixed, the residue at the edge is the settling of the hold
+paths::
+
+    v = dV * exp(-(t_edge - t_on) / tau),   tau = R_loop * C_loop
+
+For RP the loop runs from REFP through the swap switch, the two halves of
+the net in series (C_loop about 1.13 pF) and the fixed switch to REFN. The
+swap switch was a plain nMOS whose source sits at 0.35 V, which measured
+72 ohm at ss against 23 ohm at tt (DC, 64 um), so the loop was about
+163 ohm at ss with the 50 and 17 ohm sources, tau near 0.18 ns, and RP was
+2.3 mV short at ss and 4.7 mV at ff (run C). The swap switch is now
+bootstrapped, and with the sources at most 3 and 1 ohm the loop is about
+45 ohm at ss (tau near 50 ps). RP is then within 0.18 mV at ss.
+
+At ff the signal nets were held back by the track switch. The track
+bootstrap discharges the switch gate through B10 (1 um), about 0.3 pF from
+VIN + 0.9 VDD at about 0.5 mA, so the gate was still 0.43 V above VINN at
+the CLKC edge, 0.26 ns after PH2, and the bottom plate of SP sat between
+VINN through the track switch and VCMI through the hold switch. SP was
+2.3 mV short at the edge even with VCMI at 0.4 ohm, and 9.7 mV with 7 ohm.
+B10 is now 4 um in both track bootstraps, the gate falls below VINN 0.1 ns
+after PH2, and the largest gate-to-X voltage of B9 at ff is 1.16 V against
+1.32 V (track_hold bench, ff). The previous-sample coefficient at ss fell
+from 2.12 % to 1.82 % with it (settling deck, run D).
+
+The errors at the CLKC edge, in mV against the value 9.9 ns into a
+stretched hold (settling deck, run B, schematic, by hand with
+sizing/kit.py), are given below. Before is the tree at 2a67e08 with the
+sources at 7, 17 and 50 ohm. After has the sources at the tops of their
+ranges (VCMI 0.4 ohm, REFN 1 ohm, REFP 3 ohm, VCM 50 ohm, inputs 25 ohm).
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner, design
+     - CLKC after PH2
+     - SP
+     - SN
+     - RP
+     - RN
+     - CM
+   * - ss, before
+     - 0.58 ns
+     - -8.56
+     - -1.53
+     - -7.89
+     - +0.62
+     - -0.91
+   * - ss, tail reset alone
+     - 0.59 ns
+     - -1.08
+     - -1.10
+     - -2.25
+     - +1.18
+     - 0.00
+   * - ss, after
+     - 0.59 ns
+     - +0.04
+     - +0.04
+     - -0.18
+     - +0.03
+     - 0.00
+   * - ff, before
+     - 0.25 ns
+     - -27.2
+     - -9.53
+     - -19.2
+     - +3.90
+     - -3.54
+   * - ff, tail reset alone
+     - 0.26 ns
+     - -8.44
+     - -6.90
+     - -4.34
+     - +4.71
+     - +0.02
+   * - ff, after
+     - 0.26 ns
+     - +0.04
+     - +0.04
+     - -0.06
+     - +0.06
+     - 0.00
+
+32. Kick balance on tuned pin impedances
+----------------------------------------
+
+When the tails turn on, every held net gives up a charge in proportion to
+the gates it serves, and that current returns through its bottom plates.
+The droop of net x is::
+
+    v_x(t) = -Q_x(t) / C_x - (R_switch,x N_x + R_bus,x N_x + R_pin N_pin) i(t)
+
+with Q_x and C_x both in proportion to its N_x gates and i the kick current
+of one gate, so the nets droop alike when every R N term matches. The
+first cut matched them with the pins: the switches gave 460 to 650 ohm
+times the gates at tt and VCMI, REFN and REFP added 1470, 1428 and 1400
+(7 ohm times 210 gates, 17 times 84, 50 times 28), three quarters of each
+path. The CM bottom plates sat on VSS with no path at all, and the RP swap
+switch, a plain nMOS at 0.35 V, measured 653, 2015 and 446 ohm times its
+gates at tt, ss and ff against 560, 684 and 569 for the switches at 0 V
+(DC, 1 mA, exploration).
+
+Every return path is now a switch scaled to its units, about 450 ohm times
+the gates at tt: the VCMI hold switches (4.4 ohm, 15 units, 462), the RP
+swap switch, bootstrapped (52 um, 448), the RN swap and fixed switches
+(40 um, 448) and an always-on 140 um switch from the CM bottom plates to
+VSS (448). The switches at 0 V have their gates at VDD and the others are
+bootstrapped. Their resistance per width, measured at each corner, puts
+the bootstrapped kind 13 to 17 % above the plain kind at ss and 9 to 14 %
+below it at ff, against equal at tt. The array buses were first estimated
+at 71 ohm times their gates (TopMetal1, 0.68, 1.29 and 0.73 ohm on the
+signal, reference and CM nets); the front-end subcircuit now carries the
+extracted Metal3 straps of the drawn array instead (item 26), about 1700 ohm
+times the gates on every net, equal across the five. Each pin's range stops at 84 ohm times the gates it serves:
+VCMI 0 to 0.4 ohm, REFN 0 to 1 ohm, REFP 0 to 3 ohm.
+
+The thresholds at the two worst combinations of the range ends are given
+below, in mV, at the nominal point of each corner without mismatch
+(thresholds bench, schematic, with the sources changed in a copy of the
+tree). VCM was at 50 ohm and the inputs at 25 ohm in every run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - VCMI, REFP, REFN
+     - threshold 1
+     - threshold 8
+     - threshold 15
+     - worst
+   * - ss
+     - 0, 3, 1 ohm
+     - -21.1
+     - +0.5
+     - +20.3
+     - -21.1 (threshold 1)
+   * - ss
+     - 0.4, 0, 0 ohm
+     - -22.0
+     - +0.5
+     - +22.0
+     - +-22.0 (thresholds 1 and 15)
+   * - ff
+     - 0, 3, 1 ohm
+     - -2.5
+     - +0.5
+     - +2.5
+     - -2.5 (threshold 1)
+   * - ff
+     - 0.4, 0, 0 ohm
+     - -4.2
+     - -0.8
+     - +4.1
+     - -4.2 (threshold 1)
+
+Both ends stay within 25 mV at both corners, and the two ends differ by at
+most 2.2 mV at ss and 1.7 mV at ff. These runs predate the extracted buses
+and the wider track switches of item 36; make pin-ends repeats them on the
+present design (doc/pin_ends.txt, datasheet section 4). The ss errors grow with the threshold,
+as the previous-sample memory of item 19 makes them. Zero was 1 mohm in
+these runs. The zero ends of VCM and the inputs, tt, the crossings and
+mismatch were not run at the range ends.
+
+33. Decision time with the tail reset
+-------------------------------------
+
+With the tail reset of item 30 the tail starts each evaluation at VDD and
+must fall by about 0.45 V at ss before the units conduct. The decision
+bench at ss read 1.39 ns at 0 C and 1.61 ns at 85 C against 1.32 and
+1.54 ns before, which misses the 1.6 ns row. The energy bench read 1085 fJ
+a comparison at tt against 1029 fJ, and the offset bench 5.57 mV over 24
+samples at tt against 5.07 mV. A tail switch of 6 um (ng = 3) instead of
+4 um brought the decision at ss and 85 C back to 1.52 ns.
+The wider tail switch was not kept. It read 5.83 mV of offset at tt (24
+samples) and 1038 fJ, so it trades the decision margin for offset, and it
+resizes a device of the cell that is being drawn.
+
+34. Decision bisection without warm-up cycles
+---------------------------------------------
+
+The decision bench was run as one transient with no warm-up cycle at each
+new bisection input, each input set as track begins (24 cycles, 725 s of
+CPU for both temperatures at ss, against 1278 s with two warm-up cycles).
+At 85 C every threshold and time_ns (1.5388 ns) were unchanged. At 0 C the
+thresholds of cells 1 and 15 moved by 0.59 mV (-356.787 to -356.201 mV and
+its mirror), six times the 0.1 mV resolution, and time_ns rose from 1.3223
+to 1.3272 ns. The outermost cells still carry the previous input's state
+after one cycle, so every bisection input keeps two warm-up cycles. The
+bench is now one transient a temperature of 42 cycles, paused after every
+measured cycle, and reproduced the figures of the 18-run deck (1.3223 and
+1.5388 ns at ss) in 1278 s of CPU against 1511 s.
+
+35. Converter ramps at twice the front end's cost
+-------------------------------------------------
+
+With any XSPICE A device in the netlist, ngspice 45 reduces trtol to 1 for
+the whole circuit. A 12-cycle cut of the ss ramp64 deck took 3111 accepted
+and 1006 rejected time points and 14280 Newton iterations. The same counts
+came with the encoder replaced by one adc_bridge on a static source, and
+with no encoder at option trtol=1. Without the encoder the counts were
+1720, 237 and 7580. Restoring trtol with set xtrtol=7 cut ramp128 at tt from
+956 to 561 s of CPU with the same codes, reversals and DNL, but moved
+power_pin_vcm_mw by -0.75 % and power_pin_clk_mw by -0.54 %. The ramps
+therefore keep the tighter trtol that the encoder brings.
+
+36. Previous-sample memory, second attempt
+------------------------------------------
+
+Item 22 widened the top-plate reset and signal track switches 1.6 times and
+kept nothing, because the wider track switches slowed the signal nets at
+the CLKC edge. With the tail reset of item 30 and the faster track
+turn-off of item 31, the same widening (every reset switch, both track
+switches with their bootstraps, and the PH1E pair at 24 and 100 um) leaves
+every held net within 0.06 mV of its final value at the CLKC edge at ss
+and ff (settling deck, run B). The previous-sample coefficient falls from
+1.78 % to 0.51 % at ss and from 0.15 % to 0.05 % at ff (run D), the clock
+and track-and-hold supply rises from 1.66 to 2.08 mW at ss, and the
+evaluation window at ss shrinks from 1.627 to 1.605 ns. The thresholds
+bench at the ss nominal point then reads errors of -5.3 to +5.5 mV against
+-15.8 to +15.9 mV (front-end buses in place), in 67 cycles. The widening
+was kept: it serves the threshold rows, which are the quantizer's main
+figure, while the power row it costs already fails.
