@@ -6,11 +6,13 @@
 * Run A clocks the comparators, run B holds CLKC low for the settled hold
 * values, run C takes the static crossing case (VINP 0.9 V, VINN 0.5 V) and
 * run D alternates full scale every cycle for the previous-sample
-* coefficient. The sources sit at the tops of the datasheet ranges (VCMI
-* 0.4 ohm, REFN 1 ohm, REFP 3 ohm). About 150 s of CPU at tt for the deck.
+* coefficient. The sources sit at the tops of the pin ranges of the conditions
+* file. About 150 s of CPU at tt for the deck.
 
 .include cells/comparator_array.spice
-.param vdiff=0.375 vcmi=0.7 vrefp=0.35 vrefn=0 vcm=0.9 clkc_on=1 alternate=0
+.include cells/front_end.spice
+.include $ROOT/benches/conditions.spice
+.param vdiff=0.375 clkc_on=1 alternate=0
 .csparam vdd={vdd}
 
 * ----------------------------------------------------------------------------
@@ -25,15 +27,15 @@ VDDA  vdda  0     {vdd}
 VINP  vinps 0     pulse({vcmi+vdiff/2} {vcmi+(1-2*alternate)*vdiff/2} 2.975n 50p 50p 4.95n 10n)
 VINN  vinns 0     pulse({vcmi-vdiff/2} {vcmi-(1-2*alternate)*vdiff/2} 2.975n 50p 50p 4.95n 10n)
 VCMI  vcmis 0     {vcmi}
-VREFP refps 0     {vrefp}
-VREFN refns 0     {vrefn}
+VREFP refps 0     {vref}
+VREFN refns 0     0
 VVCM  vcms  0     {vcm}
-RINP  vinps vinp  25
-RINN  vinns vinn  25
-RCMI  vcmis vcmi  0.4
-RREFP refps refp  3
-RREFN refns refn  1
-RVCM  vcms  vcm   50
+RINP  vinps vinp  {r_in}
+RINN  vinns vinn  {r_in}
+RCMI  vcmis vcmi  {r_vcmi}
+RREFP refps refp  {r_refp}
+RREFN refns refn  {r_refn}
+RVCM  vcms  vcm   {r_vcm}
 
 * ----------------------------------------------------------------------------
 * Phases, 50 ps edges centred on the event times
@@ -58,10 +60,10 @@ RCLKC  clkcs  clkc   50
 * ----------------------------------------------------------------------------
 XTH   vinp vinn vcmi refp refn vcm ph1e ph1eb ph1 ph1b ph2 ph2b
 +     sp sn rp rn cm vddt 0 track_hold
-XARR  sp sn rp rn cm clkc
+XBUS  sp sn rp rn cm clkc
 +     t1p t1n t2p t2n t3p t3n t4p t4n t5p t5n t6p t6n t7p t7n t8p t8n
 +     t9p t9n t10p t10n t11p t11n t12p t12n t13p t13n t14p t14n t15p t15n
-+     vdda 0 comparator_array
++     vdda 0 array_bus
 XSR1  t1p  t1n  q1  vdda 0 sr_latch
 XSR2  t2p  t2n  q2  vdda 0 sr_latch
 XSR3  t3p  t3n  q3  vdda 0 sr_latch
