@@ -6,8 +6,10 @@ ultrasound receive ADC, built from sg13_lv devices of IHP SG13G2. It has no
 resistor ladder. Each of its fifteen comparators embeds its threshold in the
 input stage of a clocked latch, where seven signal units and seven reference
 units a side share one tail, and the fifteen cells differ only in the metal
-that wires their reference units. Every figure below is from the schematic
-with estimated wiring, because no block is drawn yet, and names the bench and
+that wires their reference units. The comparator and the array are drawn
+(section 8), but the quantizer's figures below come from the schematic, with
+the array's straps at their extracted loads and no wiring inside the
+comparator, or from the model where they say so. Each names the bench and
 corner that produced it.
 
 1. Operation
@@ -97,7 +99,9 @@ other ends are run by make pin-ends (section 4).
 Every event is derived from CLK by the clock buffer. The sampling instant is
 the fall of PH1E after the rising CLK edge. The times below are from the
 rising CLK edge, taken with each phase loaded by the gate charge that it
-drives in the converter plus 50 fF of wiring (clock_buffer bench, schematic).
+drives in the converter plus 50 fF of wiring, and CLKC by the array on its
+extracted straps (clock_buffer bench, schematic, run by hand with
+sizing/kit.py).
 
 .. list-table::
    :header-rows: 1
@@ -107,37 +111,71 @@ drives in the converter plus 50 fF of wiring (clock_buffer bench, schematic).
      - ss, 1.08 V, 0 C
      - ff, 1.32 V, 85 C
    * - PH1E falls, top plates open
-     - 0.21 ns
-     - 0.33 ns
+     - 0.22 ns
+     - 0.34 ns
      - 0.16 ns
    * - PH1 falls
-     - 0.28 ns
-     - 0.42 ns
-     - 0.20 ns
+     - 0.30 ns
+     - 0.45 ns
+     - 0.22 ns
    * - PH2 rises, hold
-     - 0.39 ns
-     - 0.59 ns
-     - 0.29 ns
+     - 0.40 ns
+     - 0.62 ns
+     - 0.30 ns
    * - CLKC rises, comparators evaluate
-     - 0.74 ns
-     - 1.15 ns
-     - 0.53 ns
+     - 0.80 ns
+     - 1.25 ns
+     - 0.56 ns
    * - PH2 falls
      - 2.68 ns
      - 2.77 ns
      - 2.63 ns
    * - CLKC falls, comparators reset
-     - 2.69 ns
-     - 2.79 ns
-     - 2.64 ns
+     - 2.73 ns
+     - 2.86 ns
+     - 2.66 ns
    * - PH1 and PH1E rise, track
-     - 2.79 ns, 2.81 ns
-     - 2.94 ns, 2.98 ns
-     - 2.71 ns, 2.73 ns
+     - 2.80 ns, 2.82 ns
+     - 2.96 ns, 2.99 ns
+     - 2.72 ns, 2.73 ns
 
-CLKC stays high for 1.96 ns (tt), 1.64 ns (ss) and 2.11 ns (ff), against a
-decision time of at most 1.6 ns. The held nets are not yet settled to 0.5 mV
-when CLKC rises (signoff/pending, held_net_settling).
+CLKC stays high for 1.94 ns (tt), 1.61 ns (ss) and 2.10 ns (ff), against a
+decision time of at most 1.6 ns.
+
+Every held net is settled when the comparators evaluate. The table gives
+each net's distance from its final hold value at the CLKC edge, in mV, with
+the real clock buffer, the array on its extracted buses and the sources at
+the tops of their ranges (benches/settling.sp, run B, schematic, run by hand
+with sizing/kit.py).
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - CLKC after PH2
+     - SP
+     - SN
+     - RP
+     - RN
+     - CM
+   * - ss, 1.08 V, 0 C
+     - 0.669 ns
+     - +0.009
+     - +0.009
+     - -0.056
+     - +0.008
+     - -0.002
+   * - ff, 1.32 V, 85 C
+     - 0.278 ns
+     - +0.017
+     - +0.015
+     - -0.041
+     - +0.039
+     - -0.003
+
+The comparator tails are pulled up to their precharged drains in reset, so
+no unit holds channel charge in hold and nothing is drawn from the held
+nets before CLKC rises (doc/failures.rst item 30).
 
 4. Performance
 --------------
@@ -164,9 +202,9 @@ points carry no mismatch, and sample rows give mean plus 3 sigma or sigma of
      - ff
      - thresholds
    * - transition errors, nominal, every probe after its mirror sample
-     - -19.1 to +20.3 mV (ss), -7.7 to +7.6 mV (tt), -6.1 to +6.1 mV (ff)
-     - tt, ss, ff
-     - thresholds search run by hand at each nominal point
+     - -5.3 to +5.5 mV (ss), -2.9 to +3.5 mV (ff)
+     - ss, ff
+     - make pin-ends, all pins at the tops of their ranges
    * - comparator offset sigma, comparator 15, 24 samples
      - 5.07 mV (tt), 4.71 mV (ss), 5.73 mV (ff)
      - tt, ss, ff
@@ -202,12 +240,41 @@ points carry no mismatch, and sample rows give mean plus 3 sigma or sigma of
 
 Every probe of the threshold search follows its mirror sample, as the samples
 of a full-scale sine near Nyquist do, so the transition errors contain the
-track-and-hold memory of such an input, 2.1 % of the previous sample at ss.
-That moves the outer transitions out by about 15 mV at ss. The comparator
-offset sets most of the mismatch term at both corners. The input common-mode
-error of up to 3 mV that the pins allow is not yet in these figures. The
-plots below were drawn by doc/plots.py from the first cut's runs at tt and
-have not been redrawn.
+track-and-hold memory of such an input, 0.51 % of the previous sample at ss,
+which moves the outer transitions out by about 3.6 mV there. The comparator
+offset sets most of the mismatch term at both corners. The input common
+mode of each mismatch sample sits 3 mV above VCMI for an odd seed and 3 mV
+below it for an even one, so the 24 samples of each row hold both ends of
+the range that the VCMI pin allows, and the shift enters the rows' mean and
+sigma. The nominal points run at VCMI exactly.
+
+The thresholds at the ends of the pin impedance ranges are given below,
+nominal point without mismatch, VCM at 50 ohm and each input leg at 25 ohm
+(make pin-ends, doc/pin_ends.txt, schematic). Zero is 1 mohm.
+
+.. list-table::
+   :header-rows: 1
+
+   * - VCMI, REFP, REFN
+     - ss, transitions 1 and 15
+     - ff, transitions 1 and 15
+   * - 0, 3, 1 ohm
+     - the search stopped: comparator 1 decided negative at -354.6 mV after a
+       positive decision at -355.4 mV
+     - +3.5, -3.4 mV
+   * - 0.4, 0, 0 ohm
+     - -7.7, +7.7 mV
+     - +1.7, -2.0 mV
+   * - 0.4, 3, 1 ohm (the benches' own)
+     - -5.3, +5.5 mV
+     - +2.5, -2.9 mV
+
+Where both ends were measured, a transition moves by at most 2.4 mV between
+them. The search with VCMI at zero and the references at the tops of their
+ranges stopped at ss on two decisions of comparator 1 that contradict each
+other by 0.8 mV, which the search never reports as a threshold
+(signoff/pending, pin_ends_elsewhere). The plots below were drawn by
+doc/plots.py from the first cut's runs at tt and have not been redrawn.
 
 .. image:: thresholds_tt.png
 
@@ -216,8 +283,8 @@ have not been redrawn.
 5. Power
 --------
 
-Power is measured during a 128-sample ramp at tt (ramp128 bench, sign-off
-run) on the three supply pins and on every DC pin that a buffer must feed.
+Power is measured during a 128-sample ramp at tt (ramp128 bench, run by hand
+with signoff sim on the present design) on the three supply pins and on every DC pin that a buffer must feed.
 A pin counts the current that its buffer sources, which it draws from VDD.
 The encoder runs in d_cosim and draws no current in ngspice. The table
 compares the parts with the plan's budget.
@@ -229,25 +296,25 @@ compares the parts with the plan's budget.
      - measured
      - budget
    * - clock buffer with every track-and-hold switch gate and bootstrap (VDDCK)
-     - 1.96 mW
+     - 2.69 mW
      - 1.6 mW
    * - comparator array (VDDA)
-     - 2.86 mW
+     - 3.02 mW
      - 1.0 mW
    * - SR latches (VDDL)
      - 0.02 mW
      - 0.1 mW
    * - VCMI
-     - 1.10 mW
+     - 1.30 mW
      -
    * - REFP, REFN, VCM
-     - 0.25, 0.11, 0.11 mW
+     - 0.56, 0.12, 0.17 mW
      -
    * - CLK
      - 0.04 mW
      -
    * - total
-     - 6.44 mW
+     - 7.90 mW
      - 3.0 mW, with 0.3 mW of margin
 
 The comparator array takes 1029 fJ per comparison (energy bench), most of it
@@ -259,8 +326,8 @@ bottom plates every cycle.
 -----------------
 
 The track_hold bench drives the block with ideal phases through 50 ohm, loads
-it with the comparator array and its latches, and gives the sources their
-datasheet impedances. At ss, 1.08 V, 0 C with VINP at 0.9 V and VINN at 0.5 V
+it with the comparator array on its buses and its latches, and gives the
+sources the impedances of benches/conditions.spice. At ss, 1.08 V, 0 C with VINP at 0.9 V and VINN at 0.5 V
 (run C), the settled errors of each net are:
 
 .. list-table::
@@ -297,14 +364,15 @@ datasheet impedances. At ss, 1.08 V, 0 C with VINP at 0.9 V and VINN at 0.5 V
      - (on VSS)
      - (on VSS)
 
-The RP bottom plate settles slowest, because its hold switch passes 0.35 V
-with an nMOS that has only VDD-0.35 V of gate drive at ss. With the input
-alternating between full-scale levels every cycle (run D), the held signal
-keeps 1.0 % of the previous sample at tt and 3.7 % at ss. The model applies
-this coefficient. The bootstrapped gates hold 0.97 V (tt) and 0.84 to 0.86 V
-(ss) of gate drive while on. Every terminal-to-terminal voltage stays within
-VDD except the P node of each bootstrap, which overshoots VDD by up to 25 mV
-for about 20 ps at turn-on.
+The table above was taken before the RP hold switch was bootstrapped and
+the reset and track switches were widened. With the input alternating
+between full-scale levels every cycle, the held signal keeps 0.38 % of the
+previous sample at tt (track_hold bench, run D, ideal phases), and with the
+real clock buffer 0.51 % at ss and 0.05 % at ff (settling deck, run D). The
+model applies this coefficient. Every terminal-to-terminal voltage stays
+within VDD except the P node of the track bootstraps, which reaches 1.26 V
+at tt for a few tens of picoseconds at turn-on (signoff/pending,
+bootstrap_overshoot).
 
 7. Range crossings
 ------------------
@@ -450,9 +518,7 @@ is set in signoff/flash4.toml (signoff/pending, layout_in_rows).
 
 The rows not yet met, and the parts not yet built, are listed in
 signoff/pending with their figures and reasons. The main ones are the
-comparator offset (4.71 to 5.73 mV against 4 mV), which also keeps the
-transitions outside 25 mV at ss and ff, the track-and-hold memory at ss, the
-power (6.44 mW against 3 mW), ENOB and the model's agreement. The held nets
-are not yet settled to 0.5 mV when the comparators evaluate. The layout, the
-planted circuit and layout faults and the runs at the crossings of the
-ranges are not done yet.
+comparator offset, which also keeps the transitions outside 25 mV with
+mismatch, the power (7.90 mW against 3 mW), ENOB and the model's agreement,
+and the drawn comparator, whose wiring makes it too slow to carry the
+quantizer's rows.

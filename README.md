@@ -21,10 +21,12 @@ failures met on the way doc/failures.rst.
 ## 1 Results
 
 The figures of every row, at each corner and with their mismatch statistics, are in section 4
-of the datasheet, each with the run that made it. Every figure is from the schematic with
-estimated wiring, because no block is drawn yet, or from the model where the row says so. Rows
-not yet met are listed with their figures and reasons in signoff/pending, which CI prints. The
-table below gives only the state of each row in the last whole sign-off run.
+of the datasheet, each with the run that made it. The comparator and the fifteen-cell array are
+drawn (layout/, signoff/comparator.toml), but the quantizer's rows still simulate the
+comparator's schematic (signoff/pending, layout_in_rows); the array's straps enter every front-end
+bench with their extracted loads. Figures from the model say so. Rows not yet met are listed with
+their figures and reasons in signoff/pending, which CI prints. The table below gives only the
+state of each row in the last whole sign-off run.
 
 | row | limit | corners | state |
 |---|---|---|---|
@@ -39,6 +41,8 @@ table below gives only the state of each row in the last whole sign-off run.
 | input_noise, energy | stretch rows | tt, ss, ff | printed |
 | encoder_failures, encoder_reset_unknowns | 0 | logic | met |
 | flow slacks and violations | no negative slack, 5 % derate, 0 violations | flow | met |
+| hold_gain_error, offset_nominal (own rows) | within 11 mV and 8 mV | tt, ss, ff | met |
+| comparator.toml: drc, lvs, pex, offset_nominal on the extraction | 0 errors, match, within 8 mV | tt, ss, ff | met |
 
 ## 2 Use
 
@@ -50,12 +54,16 @@ On a fresh machine, from the root of a clone:
 
 ```
 make conversion      # the whole converter on a 64-sample ramp at the typical corner
-make check           # pytest, then signoff run signoff/flash4.toml
+make check           # pytest, then signoff run on signoff/comparator.toml and signoff/flash4.toml
 ```
 
 `make bench BENCH=NAME CORNER=tt|ss|ff` runs one bench of signoff/flash4.toml at the nominal
-point of one corner. `make corners` runs the thresholds and model benches with 24 mismatch
-samples at tt, ss and ff, outside CI. `.ci/run` is what CI runs: it installs the Python packages
+point of one corner. Outside CI, `make corners` runs the thresholds and model benches with 24
+mismatch samples at tt, ss and ff, `make crossings` the shortest bench of each block at the
+crossings of the specification's ranges (doc/crossings.txt), and `make pin-ends` the thresholds
+at the ends of the pin impedance ranges (doc/pin_ends.txt). `make layout` draws the comparator
+and the array into build/layout and measures two of the kit's rules on them. Clock, levels and
+pin impedances of every bench are in benches/conditions.spice. `.ci/run` is what CI runs: it installs the Python packages
 and the Debian packages it needs, checks that ngspice's shared library loads, prints
 signoff/pending and calls `make check`.
 
@@ -85,14 +93,16 @@ sample and printed 98 cycles a sample on average at ss and 91 at ff (at most 110
 | ngspice 45 with OSDI PSP | every bench |
 | Icarus Verilog 13 | encoder benches and the d_cosim image of the encoder |
 | Yosys, OpenROAD with OpenROAD-flow-scripts | the encoder's flow on sg13g2_stdcell |
-| Python 3.11 with NumPy, pytest, Matplotlib | measurements, model, tests; the threshold search drives ngspice's shared library through ctypes |
+| Python 3.11 with NumPy, pytest, Matplotlib, gdstk | measurements, model, tests, layout; the threshold search drives ngspice's shared library through ctypes |
+| KLayout, Magic, Netgen | DRC, extraction and LVS of the drawn comparator and array, run by signoff |
 | IHP SG13G2 PDK in PDK_ROOT | models and standard cells |
 
 ## 4 Layout
 
 | path | contents |
 |---|---|
-| cells/ | hand-written ngspice subcircuits, one block a file |
+| cells/ | hand-written ngspice subcircuits, one block a file; front_end.spice joins the clock buffer, the track-and-hold and the array on its buses |
+| layout/ | gdstk script of the comparator and the array, the own rule check, the drawn comparator's bench, the layout pictures |
 | rtl/ | encoder and its d_cosim wrapper (SystemVerilog) |
 | benches/ | ngspice decks and the command benches of sign-off |
 | model/ | behavioural model of the quantizer and of the encoder |
