@@ -181,10 +181,12 @@ nets before CLKC rises (doc/failures.rst item 30).
 --------------
 
 The table gives the figures of the last whole sign-off run on a clean clone
-(signoff run signoff/flash4.toml, spec/values.csv), all from the schematic
-except ENOB and the model's agreement, which come from the model. Nominal
-points carry no mismatch, and sample rows give mean plus 3 sigma or sigma of
-24 fixed-seed samples.
+(signoff run signoff/flash4.toml at commit 2f04269, spec/values.csv), all
+from the schematic except ENOB and the model's agreement, which come from
+the model. Nominal points carry no mismatch, and sample rows give mean plus
+3 sigma or sigma of 24 fixed-seed samples. The threshold rows gave no value
+at ss in that run, because sample 4 stopped (see below), so their figures
+were computed from the printed errors of the samples that ran.
 
 .. list-table::
    :header-rows: 1
@@ -193,12 +195,12 @@ points carry no mismatch, and sample rows give mean plus 3 sigma or sigma of
      - value
      - corner
      - bench
-   * - transition errors, worst mean plus 3 sigma of 24 samples
-     - -38.4 mV (transition 2)
+   * - transition errors, worst mean plus 3 sigma
+     - 29.7 mV (transition 14), 23 of 24 samples
      - ss
      - thresholds
    * - transition errors, worst mean plus 3 sigma of 24 samples
-     - -30.1 mV (transition 2)
+     - 29.3 mV (transition 3)
      - ff
      - thresholds
    * - transition errors, nominal, every probe after its mirror sample
@@ -206,11 +208,11 @@ points carry no mismatch, and sample rows give mean plus 3 sigma or sigma of
      - ss, ff
      - make pin-ends, all pins at the tops of their ranges
    * - comparator offset sigma, comparator 15, 24 samples
-     - 5.07 mV (tt), 4.71 mV (ss), 5.73 mV (ff)
+     - 5.60 mV (tt), 5.54 mV (ss), 6.17 mV (ff)
      - tt, ss, ff
      - offset
    * - decision time at 5 mV beyond threshold, worst cell
-     - 1.32 ns (0 C), 1.54 ns (85 C)
+     - 1.32 ns (0 C), 1.53 ns (85 C)
      - ss
      - decision
    * - codes on a 64-sample ramp, reversals
@@ -221,22 +223,32 @@ points carry no mismatch, and sample rows give mean plus 3 sigma or sigma of
      - 0.076 LSB
      - tt
      - ramp128
-   * - ENOB, -0.5 dBFS near Nyquist, 23 of 24 samples (model)
-     - 3.20 to 3.63 bit
+   * - ENOB, -0.5 dBFS near Nyquist, 24 samples (model)
+     - 3.34 to 3.78 bit
      - ss
      - model
    * - largest gap between model and transistor levels
-     - 0.18 LSB (tt), 0.64 LSB (ss), 0.10 LSB (ff)
+     - 0.27 LSB (tt), 0.42 LSB (ss), 0.23 LSB (ff)
      - tt, ss, ff
      - model
+   * - transition 15 from the held gains, 0.3 ns into evaluation
+     - -4.0 mV (tt), +4.3 mV (ss), -4.1 mV (ff)
+     - tt, ss, ff
+     - hold_gains
    * - input-referred noise, an estimate from .noise
      - 0.50 mV (tt), 2.71 mV (ss), 0.38 mV (ff) rms
      - tt, ss, ff
      - noise
    * - energy per comparison
-     - 1029 fJ
+     - 1074 fJ
      - tt
      - energy
+
+Sample 4 at ss stopped because comparator 15 decided positive at 355.51 mV
+after a negative decision at 355.90 mV, two decisions that contradict each
+other by 0.4 mV, and the search reports no threshold from such a pair. The
+same happened to comparator 1 at one end of the pin ranges. The cause is not
+yet known (signoff/pending, flash4:spec:threshold_*).
 
 Every probe of the threshold search follows its mirror sample, as the samples
 of a full-scale sine near Nyquist do, so the transition errors contain the
@@ -283,8 +295,8 @@ doc/plots.py from the first cut's runs at tt and have not been redrawn.
 5. Power
 --------
 
-Power is measured during a 128-sample ramp at tt (ramp128 bench, run by hand
-with signoff sim on the present design) on the three supply pins and on every DC pin that a buffer must feed.
+Power is measured during a 128-sample ramp at tt (ramp128 bench, sign-off
+run of 2f04269) on the three supply pins and on every DC pin that a buffer must feed.
 A pin counts the current that its buffer sources, which it draws from VDD.
 The encoder runs in d_cosim and draws no current in ngspice. The table
 compares the parts with the plan's budget.
@@ -317,7 +329,8 @@ compares the parts with the plan's budget.
      - 7.90 mW
      - 3.0 mW, with 0.3 mW of margin
 
-The comparator array takes 1029 fJ per comparison (energy bench), most of it
+The comparator array takes 1074 fJ per comparison (energy bench, sign-off
+run), most of it
 in recharging the first-stage drains and the tail through the 28 units. VCMI
 returns the kick charge of the signal gates and the charge of the signal
 bottom plates every cycle.

@@ -185,22 +185,31 @@ The table lists every case that held for the plan.
      - CLKC rose 0.25 ns (tt), 0.39 ns (ss) and 0.17 ns (ff) after PH2,
        before RP had settled through its nMOS hold switch and REFP's 50 ohm.
      - serious
-     - CLKC now waits five inverter stages behind PH2, and the PH1E driver
-       is sized for its real 1.32 pF load. The held nets are still 0.6 to
-       5.8 mV from their final values at the CLKC edge at ss and up to
-       19 mV at ff, most of it from the comparators' floating tails, which
-       recharge from the held nets (items 20 and 21). Still open and listed.
-     - benches/settling.sp (run by hand); thresholds rows
+     - CLKC waits five inverter stages behind PH2, and the PH1E driver is
+       sized for its real load. The comparator tails are pulled up to their
+       precharged drains in reset, so they no longer recharge from the held
+       nets, and the RP hold switch is bootstrapped and the track switches
+       turn off faster (items 30 and 31 of doc/failures.rst). Every held
+       net is within 0.06 mV of its final value at the CLKC edge at ss and
+       ff.
+     - benches/settling.sp, run B at ss and ff (run by hand); datasheet
+       section 3
    * - 19
      - The kick droop of the five nets is alike only with VCMI, REFN and
        REFP at 7, 17 and 50 ohm, so the thresholds rest on pin impedances
        tuned to the circuit, and 300 um of 1 um Metal2 along the array is as
        large as the designed path.
      - serious
-     - Not done. Listed in signoff/pending with the return paths of one kind
-       scaled per gate, estimated wire resistance on the five nets and the
-       runs at both ends of each pin's impedance range.
-     - listed in signoff/pending
+     - Every net's kick returns through a switch scaled to its units, about
+       450 ohm times the gates at tt, the CM plates through an always-on
+       switch of the same kind, and the array's five nets through Metal3
+       straps whose extracted resistance times gates is equal (front-end
+       subcircuit). The pins range from zero to 84 ohm times their gates
+       (VCMI 0.4, REFN 1, REFP 3 ohm), and the benches run at the tops
+       (item 32). The ends are run at the ss and ff nominal points; one
+       end at ss stopped on contradicting decisions of comparator 1, which
+       is listed.
+     - make pin-ends (doc/pin_ends.txt); thresholds rows
    * - 20
      - The search's probes followed samples within 50 mV of them, so the
        rows saw the track-and-hold memory of a slow input, while a
@@ -210,8 +219,10 @@ The table lists every case that held for the plan.
      - Every probe now follows its mirror sample, as the samples of a
        full-scale sine near Nyquist do, and only decisions bound the
        thresholds. At the ss nominal point the outer thresholds move out to
-       about 21 mV (item 19 of doc/failures.rst). The memory itself (2.1 %
-       at ss) is still open and listed.
+       about 21 mV (item 19 of doc/failures.rst). The reset and track
+       switches were then widened 1.6 times, which brings the memory to
+       0.51 % at ss and the outer thresholds at the ss nominal point to
+       about 5.5 mV (item 36).
      - thresholds rows; tests/test_frontend.py (memory moves the thresholds
        outward)
    * - 21

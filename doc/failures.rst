@@ -1101,3 +1101,19 @@ bench at the ss nominal point then reads errors of -5.3 to +5.5 mV against
 -15.8 to +15.9 mV (front-end buses in place), in 67 cycles. The widening
 was kept: it serves the threshold rows, which are the quantizer's main
 figure, while the power row it costs already fails.
+
+37. Contradicting decisions near a threshold
+--------------------------------------------
+
+In the sign-off run of 2f04269, the threshold search of sample 4 at ss
+stopped because comparator 15 decided positive at 355.51 mV after a
+negative decision at 355.90 mV, and in make pin-ends the search at ss with
+VCMI at zero stopped because comparator 1 decided negative at -354.6 mV
+after a positive decision at -355.4 mV. Both probes of each pair followed
+their mirror samples within 10 mV, which at 0.51 % memory moves a held level
+by at most 0.05 mV, so the 0.4 and 0.8 mV contradictions are not the
+track-and-hold memory. The search bounds a threshold by decisions alone and
+reports none from such a pair, so the rows of that sample are missing. The
+cause (the latch's dependence on its previous decision, the kick of cells
+that decide earlier, or the tail reset's level at the start of evaluation)
+has not been found, and the case stays in signoff/pending.

@@ -32,7 +32,7 @@ state of each row in the last whole sign-off run.
 |---|---|---|---|
 | offset_sigma | at most 4 mV, 24 samples | tt, ss, ff | open |
 | threshold_01 to threshold_15 | within 25 mV, mean plus 3 sigma of 24 samples | ss, ff | open |
-| decision_time | at most 1.6 ns | ss, 0 and 85 C | met |
+| decision_time | at most 1.6 ns | ss, 0 and 85 C | met (schematic) |
 | codes_present, monotonic | 16 codes, 0 reversals | tt, ss, ff | met |
 | dnl, function_typical | at most 0.5 LSB, 16 codes | tt | met |
 | power | at most 3 mW | tt | open |
@@ -67,23 +67,26 @@ pin impedances of every bench are in benches/conditions.spice. `.ci/run` is what
 and the Debian packages it needs, checks that ngspice's shared library loads, prints
 signoff/pending and calls `make check`.
 
-The last whole CI run on a clean clone with an empty HOME took 70 minutes on 8 cores and ended
-in SIGNOFF OPEN, against the 60 minutes that the project allows itself (signoff/pending,
-ci_time), and its simulations took about 527 CPU-minutes. The table gives each bench's runs and
-CPU time in that run, summed over its run folders. The threshold search is one transient a
-sample and printed 98 cycles a sample on average at ss and 91 at ff (at most 110 and 122), 9 to
-40 of them fillers that give a probe its mirror sample.
+The last whole CI run on a clean clone with an empty HOME (commit 2f04269) took 61 minutes on
+8 cores and ended in SIGNOFF PASS for signoff/comparator.toml and SIGNOFF OPEN for
+signoff/flash4.toml, against the 60 minutes that the project allows itself (signoff/pending,
+ci_time). Its simulations took about 450 CPU-minutes. The table gives each bench's runs and
+CPU time in that run, from the first to the last file of each run folder, summed over its folders.
+The threshold search is one transient a sample and printed 94 cycles a sample on average at ss
+and 91 at ff (at most 115 and 105). The decision bench is one transient of 42 cycles a
+temperature.
 
 | bench | runs | CPU minutes |
 |---|---|---|
-| thresholds | 48 | 359 |
-| model | 27 | 60 |
-| decision | 2 | 33 |
-| offset | 72 | 28 |
-| ramp64 | 3 | 27 |
+| thresholds | 48 | 299 |
+| model | 27 | 59 |
+| offset | 75 | 26 |
+| ramp64 | 3 | 26 |
+| decision | 2 | 18 |
 | ramp128 | 1 | 17 |
-| energy, noise | 4 | 2 |
+| energy, noise, hold_gains | 7 | 3 |
 | encoder, flow | 2 | 1 |
+| comparator.toml (drc, lvs, pex, offset on the extraction, layout fault) | | 2 |
 
 ## 3 Tools
 
