@@ -138,10 +138,8 @@ def main():
                 ["signal_gain", "memory", "signal_offset", "reference_gain", "signal_common",
                  "reference_common", "idle_common"]}
 
-        noise_deck = (ROOT / "benches" / "noise.sp").read_text().replace("$ROOT", str(ROOT))
-        noise_deck = noise_deck.splitlines()
-        log = runner.batch("\n".join([noise_deck[0], f".include {header}", f".include {netlist}"]
-                                      + noise_deck[1:]), folder, "noise")
+        log = runner.batch(runner.with_includes(ROOT / "benches" / "noise.sp", [header, netlist]),
+                           folder, "noise")
         noise = runner.figure(log, "vn_mv") * 1e-3
 
         def held(levels, name):

@@ -38,6 +38,14 @@ def batch(text, folder, name):
     return log
 
 
+def with_includes(path, includes):
+    """A plain deck of the project with lines included after its title, and $ROOT
+    resolved as sign-off resolves it."""
+    root = Path(__file__).resolve().parent.parent
+    lines = Path(path).read_text().replace("$ROOT", str(root)).splitlines()
+    return "\n".join(lines[:1] + [f".include {name}" for name in includes] + lines[1:]) + "\n"
+
+
 def figure(log, name):
     """The number printed as `name = value` at the start of a line of a log."""
     match = re.search(rf"^{name}\s*=\s*(\S+)", log, re.M)

@@ -8,7 +8,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
 
-from runner import SpiceError, batch, figure  # noqa: E402
+from runner import SpiceError, batch, figure, with_includes  # noqa: E402
 
 
 def deck(header, netlist):
@@ -17,9 +17,8 @@ def deck(header, netlist):
     The latch is the comparator's next stage and is not drawn, so it is
     included as a schematic here and only the comparator comes from signoff.
     """
-    body = (ROOT / "benches" / "offset.sp").read_text().replace("$ROOT", str(ROOT)).splitlines()
-    return "\n".join([body[0], f".include {header}", f".include {netlist}",
-                      f".include {ROOT}/cells/sr_latch.spice"] + body[1:]) + "\n"
+    return with_includes(ROOT / "benches" / "offset.sp",
+                         [header, netlist, ROOT / "cells" / "sr_latch.spice"])
 
 
 def main():

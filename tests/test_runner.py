@@ -5,6 +5,8 @@ import subprocess
 import sys
 from pathlib import Path
 
+import pytest
+
 ROOT = Path(__file__).resolve().parent.parent
 
 # One Transient a process, because the shared library keeps global state.
@@ -89,3 +91,20 @@ def test_figure_reads_a_printed_value_and_fails_without_one():
         except runner.SpiceError:
             continue
         raise AssertionError(f"read a figure from {garbled!r}")
+
+
+def test_deck_gets_its_includes_after_the_title(tmp_path):
+    sys.path.insert(0, str(ROOT / "benches"))
+    import runner
+    deck = tmp_path / "plain.sp"
+    deck.write_text("* title\n.include $ROOT/benches/conditions.spice\nR1 a 0 1k\n")
+    lines = runner.with_includes(deck, ["/run/header.spice", "/run/cells.spice"]).splitlines()
+    assert lines == ["* title", ".include /run/header.spice", ".include /run/cells.spice",
+                     f".include {ROOT}/benches/conditions.spice", "R1 a 0 1k"]
+
+
+def test_deck_that_is_missing_fails(tmp_path):
+    sys.path.insert(0, str(ROOT / "benches"))
+    import runner
+    with pytest.raises(FileNotFoundError):
+        runner.with_includes(tmp_path / "none.sp", [])
