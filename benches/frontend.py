@@ -383,35 +383,45 @@ def fit_tau(points, threshold):
 
 
 def narrow(ends, cell, level, decision, imbalance):
-    """Move the bracket end on the side of a probe's decision to the probe.
+    """Move the bracket end on the side of a probe's decision to the probe, and
+    return True where the decision contradicts the other end.
 
     ends["low"] holds the highest level that decided negative, ends["high"] the
     lowest that decided positive, each with the imbalance waveform of its cycle.
-    A decision on the wrong side of the other end contradicts the bracket and
-    fails the search; an undecided probe (a difference of exactly zero) moves
-    nothing.
+    A decision up to WINDOW beyond the other end still moves its own end, so
+    that the two ends cross and span the band in which the decision depends on
+    the samples before (the farther edge of that band is then reported). A
+    contradiction by more than WINDOW fails the search; an undecided probe (a
+    difference of exactly zero) moves nothing.
     """
     if decision < 0:
-        if level >= ends["high"][0]:
-            raise SearchError(f"comparator {cell}: negative at {level * 1e3:.4f} mV, at or "
+        beyond = level - ends["high"][0]
+        if beyond > WINDOW + SLACK:
+            raise SearchError(f"comparator {cell}: negative at {level * 1e3:.4f} mV, "
                               f"above a positive decision at {ends['high'][0] * 1e3:.4f} mV")
         if level > ends["low"][0]:
             ends["low"] = [level, imbalance]
     elif decision > 0:
-        if level <= ends["low"][0]:
-            raise SearchError(f"comparator {cell}: positive at {level * 1e3:.4f} mV, at or "
+        beyond = ends["low"][0] - level
+        if beyond > WINDOW + SLACK:
+            raise SearchError(f"comparator {cell}: positive at {level * 1e3:.4f} mV, "
                               f"below a negative decision at {ends['low'][0] * 1e3:.4f} mV")
         if level < ends["high"][0]:
             ends["high"] = [level, imbalance]
+    else:
+        return False
+    return beyond >= 0
 
 
 def width(ends):
+    """Width of a bracket, negative once contradicting decisions have crossed its ends."""
     return ends["high"][0] - ends["low"][0]
 
 
 def is_closed(ends):
-    """True once real decisions bound the threshold to WINDOW, up to rounding."""
-    return width(ends) <= WINDOW + SLACK and ends["low"][1] is not None \
+    """True once real decisions bound the threshold, or the band of contradicting
+    decisions around it, to WINDOW, up to rounding."""
+    return abs(width(ends)) <= WINDOW + SLACK and ends["low"][1] is not None \
         and ends["high"][1] is not None
 
 
@@ -435,7 +445,9 @@ class Search:
     (see plan), with a step out from the nearer end wherever two probes have
     not halved the bracket. The crossing times only place probes, decisions
     alone move the ends, and a threshold is reported as the edge of its 1 mV
-    window farther from ideal.
+    window farther from ideal. Where two decisions contradict each other by
+    up to 1 mV (the comparator's decision then depends on the samples before),
+    the ends cross and the edge of that band farther from ideal is reported.
 
     Every probe follows its mirror sample (within HISTORY_SLACK), as each
     sample of a full-scale sine near Nyquist does, so the thresholds carry the
@@ -460,6 +472,7 @@ class Search:
         self.probed = {k: [] for k in CELLS}
         self.widths = {k: [] for k in CELLS}
         self.steps = {k: 0 for k in CELLS}
+        self.contradictions = {k: 0 for k in CELLS}
 
     @property
     def cycles(self):
@@ -572,7 +585,8 @@ class Search:
         if is_mirror_history(previous, level):
             for k in CELLS:
                 was_open = not is_closed(self.ends[k])
-                narrow(self.ends[k], k, level, decisions[k], imbalances[k])
+                if narrow(self.ends[k], k, level, decisions[k], imbalances[k]):
+                    self.contradictions[k] += 1
                 if decisions[k]:
                     self.points[k].append((level, decisions[k],
                                            crossing_time(imbalances[k], decisions[k])))

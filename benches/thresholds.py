@@ -28,6 +28,9 @@ def main():
     print(f"cycles = {state.cycles}")
     print(f"fillers = {state.fillers}")
     print(f"surprises = {sum(state.surprises.values())}")
+    print(f"contradictions = {sum(state.contradictions.values())}")
+    band = max(0.0, *(-frontend.width(state.ends[k]) for k in frontend.CELLS))
+    print(f"widest_band_mv = {band * 1e3:.4f}")
     print(f"late_moves = {late}")
     return 0
 

@@ -197,19 +197,52 @@ def test_unresolved_comparator_fails_within_the_cap():
     assert len(cycle.levels) <= frontend.CYCLES
 
 
-def test_contradicting_decisions_fail_in_either_direction():
+def test_contradicting_decisions_fail_beyond_the_window_in_either_direction():
     def ends():
         return {"low": [0.0200, None], "high": [0.0230, None]}
 
-    with pytest.raises(frontend.SearchError, match="comparator 8: negative at 23.5000"):
-        frontend.narrow(ends(), 8, 0.0235, -1, None)
-    with pytest.raises(frontend.SearchError, match="comparator 8: positive at 19.5000"):
-        frontend.narrow(ends(), 8, 0.0195, 1, None)
+    with pytest.raises(frontend.SearchError, match="comparator 8: negative at 24.0500"):
+        frontend.narrow(ends(), 8, 0.02405, -1, None)
+    with pytest.raises(frontend.SearchError, match="comparator 8: positive at 18.9500"):
+        frontend.narrow(ends(), 8, 0.01895, 1, None)
     bracket = ends()
-    frontend.narrow(bracket, 8, 0.0210, -1, None)
-    frontend.narrow(bracket, 8, 0.0220, 1, None)
-    frontend.narrow(bracket, 8, 0.0215, 0, None)
+    assert not frontend.narrow(bracket, 8, 0.0210, -1, None)
+    assert not frontend.narrow(bracket, 8, 0.0220, 1, None)
+    assert not frontend.narrow(bracket, 8, 0.0215, 0, None)
     assert [bracket["low"][0], bracket["high"][0]] == [0.0210, 0.0220]
+
+
+def test_contradicting_decisions_within_the_window_cross_the_ends():
+    bracket = {"low": [0.0210, None], "high": [0.0215, None]}
+    assert frontend.narrow(bracket, 8, 0.0219, -1, None)
+    assert [bracket["low"][0], bracket["high"][0]] == [0.0219, 0.0215]
+    assert frontend.is_closed({"low": [0.0219, 1], "high": [0.0215, 1]})
+    assert frontend.narrow(bracket, 8, 0.0212, 1, None)
+    assert [bracket["low"][0], bracket["high"][0]] == [0.0219, 0.0212]
+    assert frontend.farther_edge(bracket["low"][0], bracket["high"][0], 0.0) == 0.0219
+    assert frontend.farther_edge(bracket["low"][0], bracket["high"][0], 0.05) == 0.0212
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_a_later_contradiction_widens_the_report_to_its_band(sign):
+    # a decision after the search, 0.4 mV inside comparator 15's (or 1's)
+    # window on the wrong side, as one after a filler of the mirror comparator
+    k = 15 if sign > 0 else 1
+    thresholds = ideal_thresholds({15: 2e-3, 1: -2e-3})
+    state = frontend.search(synthetic(thresholds))
+    low, high = state.ends[k]["low"][0], state.ends[k]["high"][0]
+    inside = high + 0.4e-3 if sign > 0 else low - 0.4e-3
+    decisions, imbalances = np.zeros(16), np.zeros((16, len(frontend.GRID)))
+    state.record(-inside, decisions, imbalances)
+    decisions[k] = -sign
+    state.record(inside, decisions, imbalances)
+    assert state.contradictions[k] == 1
+    assert frontend.is_closed(state.ends[k])
+    assert state.thresholds()[k] == pytest.approx(inside, abs=1e-12)
+    decisions[k] = -sign
+    with pytest.raises(frontend.SearchError, match=f"comparator {k}"):
+        state.record(-(inside + sign * 1.2e-3), np.zeros(16), imbalances)
+        state.record(inside + sign * 1.2e-3, decisions, imbalances)
 
 
 def test_mirror_history_in_either_order():
@@ -388,7 +421,8 @@ def test_bench_prints_errors_and_cycles(monkeypatch, capsys, tmp_path):
     code, figures = bench_output(monkeypatch, capsys, tmp_path, cycle)
     assert code == 0
     assert list(figures) == [f"error_{k:02d}_mv" for k in frontend.CELLS] + [
-        "input_cm_offset_mv", "cycles", "fillers", "surprises", "late_moves"]
+        "input_cm_offset_mv", "cycles", "fillers", "surprises", "contradictions",
+        "widest_band_mv", "late_moves"]
     assert int(figures["cycles"]) == len(cycle.levels)
     assert 6.2 <= float(figures["error_05_mv"]) <= 7.2
     assert -7.2 <= float(figures["error_11_mv"]) <= -6.2
