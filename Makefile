@@ -6,7 +6,8 @@ SIGNOFF ?= signoff
 CONFIG  := signoff/flash4.toml
 DRAWN   := signoff/comparator.toml
 
-.PHONY: all generated encoder layout test signoff check bench conversion corners crossings pin-ends clean
+.PHONY: all generated encoder layout test signoff check bench conversion corners crossings pin-ends \
+        bad-input datasheet clean
 
 BENCH   ?= ramp64
 CORNER  ?= tt
@@ -81,6 +82,20 @@ crossings: all
 # ----------------------------------------------------------------------------
 pin-ends: all
 	SIGNOFF=$(SIGNOFF) bash benches/pin_ends.sh
+
+# ----------------------------------------------------------------------------
+# Over-range sine and input common-mode ends at tt, outside CI
+# ----------------------------------------------------------------------------
+bad-input: all
+	SIGNOFF=$(SIGNOFF) bash benches/bad_input.sh
+
+# ----------------------------------------------------------------------------
+# Datasheet tables and plots from a whole sign-off run and the records
+# ----------------------------------------------------------------------------
+RUN ?= build/signoff/flash4
+
+datasheet: layout
+	$(PYTHON) doc/datasheet.py --run $(RUN)
 
 clean:
 	rm -rf build
