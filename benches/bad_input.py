@@ -239,18 +239,21 @@ def falling_edges(time, wave, level):
 
 
 def samples_of(waves, vdd, samples, latency):
-    """Sampled levels, output codes and latch outputs of the counted samples."""
+    """Sampling instants, held levels, output codes and latch outputs of the counted
+    samples. The held level is the difference of the signal bottom plates when the
+    top plates open, so the source impedance and the switches' lag are left out."""
     time = waves["time"]
     edges = ramp.rising_edges(time, waves["v(clk)"], vdd / 2)
     openings = falling_edges(time, waves["v(xadc.xfe.ph1e)"], vdd / 2)
-    difference = waves["v(vinps)"] - waves["v(vinns)"]
-    levels, codes, thermometers = [], [], []
+    plates = waves["v(xadc.xfe.xth.bsn)"] - waves["v(xadc.xfe.xth.bsp)"]
+    instants, levels, codes, thermometers = [], [], [], []
     all_codes = ramp.sample_codes(waves, vdd)
     for cycle in range(LEAD, LEAD + samples):
         after = openings[openings > edges[cycle]]
         if len(after) == 0 or cycle + 1 >= len(edges):
             raise BadInputError(f"no sampling edge after clock edge {cycle}")
-        levels.append(float(np.interp(after[0], time, difference)))
+        instants.append(after[0])
+        levels.append(float(np.interp(after[0], time, plates)))
         read = edges[cycle + 1] - 0.3e-9
         thermometers.append([np.interp(read, time, waves[f"v(xadc.th{k})"]) > vdd / 2
                              for k in CELLS])
@@ -259,7 +262,19 @@ def samples_of(waves, vdd, samples, latency):
         if index >= len(all_codes):
             raise BadInputError(f"no output code {latency} cycles after sample {cycle}")
         codes.append(int(all_codes[index]))
-    return levels, codes, thermometers
+    return np.array(instants), levels, codes, thermometers
+
+
+def tracking(waves, instants, levels, steps=np.arange(0, 1e-9, 2e-12)):
+    """Lag of the held levels behind the source, fitted over every sample, and the
+    residual of each sample at that lag."""
+    time = waves["time"]
+    source = waves["v(vinps)"] - waves["v(vinns)"]
+    levels = np.asarray(levels)
+    rms, lag = min((float(np.sqrt(np.mean((levels - np.interp(instants - step, time,
+                                                                source)) ** 2))), step)
+                   for step in steps)
+    return lag, levels - np.interp(instants - lag, time, source)
 
 
 def main():
@@ -292,11 +307,16 @@ def main():
     try:
         runner.batch(deck(args.samples, common, swing, header, netlist, nodes), folder, "bad_input")
         waves = ramp.read_waveforms(folder / "bad_input.txt")
-        levels, codes, thermometers = samples_of(waves, vdd, args.samples, args.latency)
+        instants, levels, codes, thermometers = samples_of(waves, vdd, args.samples,
+                                                           args.latency)
         result = judge(levels, codes, thermometers)
         others = {}
         for shift in range(1, TRAIL + 1):
-            others[shift] = judge(*samples_of(waves, vdd, args.samples, shift))["wrong_codes"]
+            others[shift] = judge(*samples_of(waves, vdd, args.samples, shift)[1:])["wrong_codes"]
+        lag, residuals = tracking(waves, instants, levels)
+        source = waves["v(vinps)"] - waves["v(vinns)"]
+        at_source = judge([float(np.interp(instant, waves["time"], source))
+                           for instant in instants], codes, thermometers)["wrong_codes"]
     except (runner.SpiceError, ramp.RampError, BadInputError, KeyError) as error:
         print(f"bad_input.py: {error}", file=sys.stderr)
         return 1
@@ -315,6 +335,14 @@ def main():
     print(f"swing_v = {swing:.3f}")
     for key, value in result.items():
         print(f"{key} = {value}")
+    print(f"wrong_codes_at_source = {at_source}")
+    print(f"plate_lag_ps = {lag * 1e12:.1f}")
+    print(f"tracking_rms_mv = {np.sqrt(np.mean(residuals ** 2)) * 1e3:.3f}")
+    print(f"tracking_worst_mv = {np.max(np.abs(residuals)) * 1e3:.3f}")
+    after = [index for index in range(1, len(levels))
+             if abs(levels[index - 1]) > FULL_SCALE >= abs(levels[index])]
+    print(f"tracking_after_over_range_mv = "
+          f"{max((abs(residuals[index]) for index in after), default=0.0) * 1e3:.3f}")
     for group, ((worst, _, _, _), above) in stress.items():
         print(f"terminal_{group}_v = {worst:.4f}")
         print(f"over_vdd_{group}_ps = {above * 1e12:.1f}")
@@ -329,11 +357,12 @@ def main():
     print(f"  to the bulk: {bulk_worst:.3f} V on {bulk_name} {bulk_pair}")
     print("wrong codes at other latencies: "
           + ", ".join(f"{shift} edges {count}" for shift, count in others.items()))
-    print("level mV, code, allowed, thermometer:")
-    for level, code, thermometer in zip(levels, codes, thermometers):
+    print("held level mV, residual against the lagged source mV, code, allowed, latches:")
+    for level, residual, code, thermometer in zip(levels, residuals, codes, thermometers):
         allowed = sorted(allowed_codes(level))
         bits = "".join("1" if bit else "0" for bit in thermometer)
-        print(f"  {level * 1e3:+8.1f} {code:3d}  {allowed[0]}-{allowed[-1]}  {bits}")
+        print(f"  {level * 1e3:+8.1f} {residual * 1e3:+6.2f} {code:3d}  "
+              f"{allowed[0]}-{allowed[-1]}  {bits}")
     return 0
 
 
