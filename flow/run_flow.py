@@ -5,6 +5,7 @@
 # The flow takes about 65 s here (80 s of CPU time on two threads), most of
 # it in detailed routing.
 import argparse
+import json
 import os
 import re
 import shutil
@@ -95,6 +96,40 @@ def parse_route_log(text):
     return int(counts[-1])
 
 
+def design_area(metrics_text):
+    """Standard-cell and core area in um^2 from the flow's final metrics."""
+    try:
+        metrics = json.loads(metrics_text)
+        return (float(metrics["finish__design__instance__area__stdcell"]),
+                float(metrics["finish__design__core__area"]))
+    except (ValueError, KeyError, TypeError) as error:
+        raise FlowError(f"final metrics: no area ({error})") from None
+
+
+def power_by_corner(report_text):
+    """Total power in mW of each corner of the final report_power, which the
+    flow computes at the constrained clock with its default activity."""
+    lines = report_text.splitlines()
+    if lines.count("finish report_power") != 1:
+        raise FlowError("final report: report_power missing or repeated")
+    power, corner = {}, None
+    for line in lines[lines.index("finish report_power") + 1:]:
+        if line.startswith("=" * 10):
+            break
+        if line.startswith("Corner:"):
+            corner = line.split(":", 1)[1].strip()
+        elif line.startswith("Total"):
+            fields = line.split()
+            try:
+                power[corner] = float(fields[4]) * 1e3
+            except (IndexError, ValueError):
+                raise FlowError(f"final report: unparsable power line {line.strip()!r}") from None
+    if sorted(power) != sorted(CORNERS) or None in power:
+        raise FlowError(f"final report: power for {sorted(k for k in power if k)} "
+                        f"against {list(CORNERS)}")
+    return power
+
+
 def routing_violations(report_text, log_text):
     reported, logged = parse_drc_report(report_text), parse_route_log(log_text)
     if reported != logged:
@@ -177,6 +212,11 @@ def main(argv=None):
             if not path.exists():
                 raise FlowError(f"flow left no {path}")
         drc = routing_violations(drc_report.read_text(), route_log.read_text())
+        for path in (logs / "6_report.json", reports / "6_finish.rpt"):
+            if not path.exists():
+                raise FlowError(f"flow left no {path}")
+        area, core = design_area((logs / "6_report.json").read_text())
+        power = power_by_corner((reports / "6_finish.rpt").read_text())
 
         # derated timing, one corner at a time
         figures = {}
@@ -208,6 +248,10 @@ def main(argv=None):
         print(f"hold_slack_{corner}_ns = {figures[f'hold_slack_{corner}_ns']:.4f}")
     print(f"derate_pct = {DERATE_PCT}")
     print(f"violations = {drc + unrouted[0]}")
+    print(f"cell_area_um2 = {area:.1f}")
+    print(f"core_area_um2 = {core:.1f}")
+    for corner in CORNERS:
+        print(f"power_{corner}_mw = {power[corner]:.4f}")
     print(f"flow run time {time.monotonic() - started:.0f} s", file=sys.stderr)
     return 0
 

@@ -115,3 +115,42 @@ def test_failing_flow_exits_nonzero(monkeypatch, tmp_path, capsys):
     monkeypatch.setattr(run_flow, "CONFIG", config)
     assert run_flow.main(["--build", str(tmp_path / "build")]) != 0
     assert "=" not in capsys.readouterr().out
+
+
+# ----------------------------------------------------------------------------
+# Area and power
+# ----------------------------------------------------------------------------
+def test_power_known_answer():
+    power = run_flow.power_by_corner(case("flow_power.rpt"))
+    assert power == pytest.approx({"slow": 0.335, "fast": 0.511})
+
+
+def test_power_corners_in_either_order():
+    text = case("flow_power.rpt")
+    slow, fast = text.index("Corner: slow"), text.index("Corner: fast")
+    end = text.index("=" * 10, fast)
+    swapped = text[:slow] + text[fast:end] + text[slow:fast] + text[end:]
+    assert run_flow.power_by_corner(swapped) == pytest.approx({"slow": 0.335, "fast": 0.511})
+
+
+@pytest.mark.parametrize("old, new", [
+    ("Total                  2.58e-04   7.74e-05   1.66e-07   3.35e-04",
+     "Total                  2.58e-04   7.74e-05   1.66e-07   3.3x-04"),
+    ("Corner: fast", "Corner: typical"),
+    ("finish report_power", "finish report_area"),
+])
+def test_power_garbled_fails(old, new):
+    text = case("flow_power.rpt")
+    assert old in text
+    with pytest.raises(FlowError):
+        run_flow.power_by_corner(text.replace(old, new))
+
+
+def test_area_known_answer():
+    assert run_flow.design_area(case("flow_metrics.json")) == (2982.87, 9253.44)
+
+
+@pytest.mark.parametrize("text", ["", "{\"finish__design__core__area\": 9253.44}", "{not json"])
+def test_area_missing_or_garbled_fails(text):
+    with pytest.raises(FlowError):
+        run_flow.design_area(text)
