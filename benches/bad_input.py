@@ -12,7 +12,6 @@ from pathlib import Path
 
 import numpy as np
 
-sys.path.insert(0, str(Path(__file__).resolve().parent))
 import frontend  # noqa: E402
 import ramp  # noqa: E402
 import runner  # noqa: E402

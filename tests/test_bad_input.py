@@ -8,10 +8,12 @@ import numpy as np
 import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
+# benches/ leaves the path after the import, so that benches/model.py never
+# hides the model package from later test modules
 sys.path.insert(0, str(ROOT / "benches"))
-
 import bad_input  # noqa: E402
 from bad_input import BadInputError  # noqa: E402
+sys.path.remove(str(ROOT / "benches"))
 
 
 def clean(code):
