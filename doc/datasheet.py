@@ -479,7 +479,7 @@ def plot_ramp(plt, transfers, run_label):
     axes.set_xlabel("differential input at the sampling instant (mV)")
     axes.set_ylabel("output code")
     axes.legend(fontsize=7)
-    axes.set_title(f"Ramp transfer, whole converter, schematic, {run_label}")
+    axes.set_title(f"Ramp transfer, whole converter, schematic,\n{run_label}")
     save(plt, figure_, "ramp_transfer.png")
 
 
@@ -492,7 +492,7 @@ def plot_decision(plt, times, run_label, limit):
     axes.set_xlabel("comparator")
     axes.set_ylabel("CLKC to decision (ns)")
     axes.legend(fontsize=7)
-    axes.set_title(f"Decision time at 5 mV overdrive, decision bench, schematic, {run_label}")
+    axes.set_title(f"Decision time at 5 mV overdrive, decision bench, schematic,\n{run_label}")
     save(plt, figure_, "decision_time.png")
 
 
@@ -505,7 +505,7 @@ def plot_offsets(plt, samples, run_label, limit):
     axes.set_xlabel(f"offset of comparator 15 (mV), sigma at most {format_value(limit)} mV")
     axes.set_ylabel("samples")
     axes.legend(fontsize=7)
-    axes.set_title(f"Comparator offset, offset bench, schematic, {run_label}")
+    axes.set_title(f"Comparator offset, offset bench, schematic,\n{run_label}")
     save(plt, figure_, "offset_histogram.png")
 
 
@@ -514,7 +514,7 @@ def plot_agreement(plt, gaps, run_label, limit):
     axes.bar(list(gaps), list(gaps.values()), color="tab:blue", width=0.5)
     axes.axhline(limit, color="tab:red", linewidth=0.8)
     axes.set_ylabel("largest level gap (LSB)")
-    axes.set_title(f"Model against transistors, model bench nominal points, {run_label}")
+    axes.set_title(f"Model against transistors, model bench nominal points,\n{run_label}")
     save(plt, figure_, "model_agreement.png")
 
 
