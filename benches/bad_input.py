@@ -3,8 +3,6 @@
 # bad_input.py                over-range and common-mode input runs
 # ============================================================================
 import argparse
-import math
-import re
 import shutil
 import sys
 from itertools import combinations

@@ -192,7 +192,7 @@ def limit_text(spec):
     return ", ".join(parts)
 
 
-def cell_text(entries, spec):
+def cell_text(entries):
     """One corner's entries of a row: a value, values at two temperatures, or the
     range of a row judged sample by sample."""
     if not entries:
@@ -236,7 +236,7 @@ def results(values, specs):
         for corner in CORNERS:
             here = [entry for entry in entries if corner_of(entry["where"]) == corner]
             if here:
-                columns.append(cell_text(here, spec))
+                columns.append(cell_text(here))
             elif corner in corners:
                 columns.append("not measured")
             else:
