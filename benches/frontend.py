@@ -473,6 +473,7 @@ class Search:
         self.widths = {k: [] for k in CELLS}
         self.steps = {k: 0 for k in CELLS}
         self.contradictions = {k: 0 for k in CELLS}
+        self.log = []
 
     @property
     def cycles(self):
@@ -567,6 +568,9 @@ class Search:
         previous = self.levels[-1] if self.levels else None
         self.levels.append(level)
         self.kinds.append(self.kind)
+        target, expected = self.target if self.target is not None else (0, 0)
+        self.log.append((level, self.kind, target, expected,
+                         int(np.sign(decisions[target])) if target else 0))
         cycle = len(self.levels) - 1
         if cycle < WARM_UP:
             return
@@ -614,6 +618,16 @@ class Search:
     def thresholds(self):
         return {k: farther_edge(self.ends[k]["low"][0], self.ends[k]["high"][0], ideal(k))
                 for k in CELLS}
+
+
+def write_log(state, path):
+    """One line a cycle: level, kind, the comparator probed with the decision
+    expected and the one it gave (0 for none)."""
+    lines = ["# cycle  level_mv  kind      comparator  expected  decision"]
+    for cycle, (level, kind, target, expected, decision) in enumerate(state.log):
+        lines.append(f"{cycle:7d}  {level * 1e3:9.4f}  {kind:<8}  {target:10d}  {expected:8d}  "
+                     f"{decision:8d}")
+    Path(path).write_text("\n".join(lines) + "\n")
 
 
 def search(cycle):
@@ -683,6 +697,8 @@ def run_search(header, netlist, folder, vdd, name="probes", common=VCMI):
         transient.run()
     except runner.SpiceError as error:
         raise SearchError(str(error)) from None
+    finally:
+        write_log(state, Path(folder) / f"{name}_search.txt")
     if not done:
         raise SearchError("the transient ended before every threshold was bounded")
     return state, stimulus.late()

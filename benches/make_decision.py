@@ -59,7 +59,7 @@ def cell(k):
         level = f"{net}{k}r" if net in ("sp", "sn") else f"{net}r"
         lines += held_net(f"{net}{k}", count, level)
     lines += [
-        f"{'XC' + str(k):<9}clkc sp{k} sn{k} " + " ".join(f"{net}{k}" for net in left + right),
+        f"{'XC' + str(k):<9}clka sp{k} sn{k} " + " ".join(f"{net}{k}" for net in left + right),
         f"{'+':<9}outp{k} outn{k} vdd 0 comparator",
         f"{'XSR' + str(k):<9}outp{k} outn{k} q{k} vdd 0 sr_latch",
     ]
@@ -289,7 +289,12 @@ def deck():
         "* estimated wiring",
         row("XWE", "ph1e", "0", "cparasitic c=60f"),
         row("XWEB", "ph1e_b", "0", "cparasitic c=60f"),
-        row("XWCK", "clkc", "0", "cparasitic c=60f"),
+    ]
+    lines += ruled("CLKC straps of the drawn array")
+    lines += [
+        row("XCCK1", "clkc", "0", "cparasitic c=254f"),
+        row("XRCK", "clkc", "clka", "Rparasitic r=41.3"),
+        row("XCCK2", "clka", "0", "cparasitic c=253f"),
     ]
     lines += ruled("Reference and common-mode reset levels")
     lines += [

@@ -31,6 +31,7 @@ def main():
     print(f"contradictions = {sum(state.contradictions.values())}")
     band = max(0.0, *(-frontend.width(state.ends[k]) for k in frontend.CELLS))
     print(f"widest_band_mv = {band * 1e3:.4f}")
+    print(f"tau_ps = {state.tau * 1e12:.1f}")
     print(f"late_moves = {late}")
     return 0
 

@@ -8,7 +8,7 @@
 * predriver a third, so a new load is met by overriding that width alone.
 
 .subckt clock_buffer CLK PH1E PH1E_B PH1 PH1_B PH2 PH2_B CLKC CLKD VDD VSS
-+ wph1e=24u wph1eb=100u wph1=18u wph1b=18u wph2=18u wph2b=18u wclkc=14u
++ wph1e=24u wph1eb=100u wph1=18u wph1b=18u wph2=18u wph2b=18u wclkc=28u
 
 * predriver and aligner widths
 * Each predriver pair carries cross-coupled aligner inverters. At an eighth
@@ -149,8 +149,8 @@ XNV3  V3    V2    VSS   VSS  sg13_lv_nmos w=0.5u  l=0.13u
 XPV3  V3    V2    VDD   VDD  sg13_lv_pmos w=1u    l=0.13u
 XNV4  V4    V3    VSS   VSS  sg13_lv_nmos w=0.5u  l=0.13u
 XPV4  V4    V3    VDD   VDD  sg13_lv_pmos w=1u    l=0.13u
-XNV5  EV    V4    VSS   VSS  sg13_lv_nmos w=0.5u  l=0.13u
-XPV5  EV    V4    VDD   VDD  sg13_lv_pmos w=1u    l=0.13u
+XNV5  EV    V4    VSS   VSS  sg13_lv_nmos w=1.5u  l=0.13u   $ drives the CLKC predriver
+XPV5  EV    V4    VDD   VDD  sg13_lv_pmos w=3u    l=0.13u
 
 * CLKC predriver, falls once EV is high and rises as soon as A2 falls
 XNMCA SMC   A2    VSS   VSS  sg13_lv_nmos w={2*mc}    l=0.13u ng={2*fmc}
@@ -159,6 +159,8 @@ XPMCA MC    A2    VDD   VDD  sg13_lv_pmos w={2*mc}    l=0.13u ng={2*fmc}
 XPMCV MC    EV    VDD   VDD  sg13_lv_pmos w={2*mc}    l=0.13u ng={2*fmc}
 
 * CLKC driver
+* 28 um for the array's straps and clock gates, about 1 pF. A wider driver
+* loads EV through its predriver and shortens the evaluation window.
 XNC   CLKC  MC    VSS   VSS  sg13_lv_nmos w={wclkc}   l=0.13u ng={fc}
 XPC   CLKC  MC    VDD   VDD  sg13_lv_pmos w={2*wclkc} l=0.13u ng={2*fc}
 

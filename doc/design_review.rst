@@ -189,9 +189,10 @@ The table lists every case that held for the plan.
        sized for its real load. The comparator tails are pulled up to their
        precharged drains in reset, so they no longer recharge from the held
        nets, and the RP hold switch is bootstrapped and the track switches
-       turn off faster (items 30 and 31 of doc/failures.rst). Every held
-       net is within 0.06 mV of its final value at the CLKC edge at ss and
-       ff.
+       turn off faster (items 30 and 31 of doc/failures.rst). With the CLKC
+       driver sized for the array's straps (item 39), every held net is
+       within 0.32 mV of its final value at the CLKC edge at ss and 0.13 mV
+       at ff.
      - benches/settling.sp, run B at ss and ff (run by hand); datasheet
        section 3
    * - 19

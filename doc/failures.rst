@@ -1116,4 +1116,65 @@ track-and-hold memory. The search bounds a threshold by decisions alone and
 reports none from such a pair, so the rows of that sample are missing. The
 cause (the latch's dependence on its previous decision, the kick of cells
 that decide earlier, or the tail reset's level at the start of evaluation)
-has not been found, and the case stays in signoff/pending.
+has not been found.
+
+The decisions near a transition therefore depend on more than the level and
+its mirror sample, over a band narrower than the 1 mV window of the search.
+The search now lets the two ends of a bracket cross by up to 1 mV and
+reports the edge of the crossed band farther from ideal, which is the
+transition that the worse history sets. A contradiction wider than 1 mV
+still stops the search. The bench prints the contradictions and the widest
+band, and the search writes its probes, one line a cycle, beside the run
+(probes_search.txt). Sample 4 at ss, rerun from the sign-off run's header,
+now ends in 92 cycles with one contradiction of comparator 15, a band of
+0.39 mV, and errors of -12.85 to +12.50 mV (343 s of CPU).
+
+38. Power against the 3 mW row
+------------------------------
+
+The power row counts three shares, each proportional to the sample rate::
+
+    P = fs * (E_clock + 15 * E_comparison + E_pins)
+
+with E_clock the clock buffer and the track-and-hold switches and their
+bootstraps, E_comparison the energy of one comparison and E_pins the charge
+that the VCMI, REFP, REFN, VCM and CLK buffers source from VDD. The sign-off
+run of 2f04269 (ramp128 bench, tt, schematic) gives 2.69 mW for the clock
+and switches, 3.02 mW for the array, 0.02 mW for the latches and 2.18 mW for
+the pins (VCMI 1.30 mW, REFP 0.56 mW), 7.90 mW in all. The array alone
+exceeds the row, and the energy bench's 1074 fJ a comparison gives
+3.2 mW at 200 MS/s. The pins carry the kick of the tails back to the held
+nets, so they scale with the same unit gate area that holds the offset,
+and the clock share scales with the switches that hold the previous-sample
+memory (item 22).
+
+The attempts that moved the power are recorded with the shares they
+address: the comparator's energy in items 5, 13, 16 and 17 (1186 fJ down to
+1029 fJ with the drain clamp, each smaller first stage raising the offset
+that the offset row already misses), and the track and reset switches in
+items 22 and 36 (the switches before item 36 drew 0.42 mW less at ss, with
+a previous-sample coefficient of 1.78 % against 0.51 %). A
+converter within 3 mW needs about 400 fJ a comparison with the clock and
+pins at about 1 mW together, which asks for a smaller unit capacitor and a
+comparator whose offset holds with less gate area. Neither fits the present
+offset and threshold rows, so the power row stays open in signoff/pending
+with 7.90 mW.
+
+39. Decision bench with the array's CLKC straps
+-----------------------------------------------
+
+The decision bench loaded CLKC with 60 fF of estimated wiring, while the
+drawn array's CLKC straps carry 507 fF and 41 ohm (the front-end
+subcircuit has them). With the straps in the bench, the clock buffer's CLKC
+driver (14 um nMOS, sized at about 47 um per pF for 0.3 pF) rose slower, and
+the worst decision at ss went from 1.32 to 1.44 ns at 0 C and from 1.53 to
+about 1.64 ns at 85 C, after CLKC had fallen, so no cell decided within the
+evaluation window of 1.62 ns (decision bench, runs dec_clkc). The driver's
+load is the straps and fifteen cells' clock gates (about 15 um each), about
+1 pF in all.
+
+A 48 um driver with its predriver at a third made the fifth delay inverter
+(0.5 um) drive 32 um of predriver gates, so EV rose late, the window shrank
+to 1.16 ns and no cell decided at either temperature (run dec_clkc48). The
+kept sizing doubles the driver to 28 um and triples the last delay inverter
+to 1.5 um, which gives 1.36 ns at 0 C and 1.58 ns at 85 C (run dec_clkc28).

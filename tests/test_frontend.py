@@ -245,6 +245,20 @@ def test_a_later_contradiction_widens_the_report_to_its_band(sign):
         state.record(inside + sign * 1.2e-3, decisions, imbalances)
 
 
+def test_search_log_names_each_probe_and_its_decision(tmp_path):
+    thresholds = ideal_thresholds({12: 4.2e-3})
+    state = frontend.search(synthetic(thresholds))
+    frontend.write_log(state, tmp_path / "log.txt")
+    rows = [line.split() for line in (tmp_path / "log.txt").read_text().splitlines()[1:]]
+    assert len(rows) == state.cycles
+    assert [row[2] for row in rows[:2]] == ["warm-up", "warm-up"]
+    probes = [row for row in rows if row[2] == "probe"]
+    assert probes and all(int(row[3]) in frontend.CELLS for row in probes)
+    for row in probes:
+        k, level = int(row[3]), float(row[1]) * 1e-3
+        assert int(row[5]) == (1 if level > thresholds[k] else -1)
+
+
 def test_mirror_history_in_either_order():
     assert frontend.is_mirror_history(-0.35, 0.35)
     assert frontend.is_mirror_history(0.35, -0.35)
@@ -422,7 +436,7 @@ def test_bench_prints_errors_and_cycles(monkeypatch, capsys, tmp_path):
     assert code == 0
     assert list(figures) == [f"error_{k:02d}_mv" for k in frontend.CELLS] + [
         "input_cm_offset_mv", "cycles", "fillers", "surprises", "contradictions",
-        "widest_band_mv", "late_moves"]
+        "widest_band_mv", "tau_ps", "late_moves"]
     assert int(figures["cycles"]) == len(cycle.levels)
     assert 6.2 <= float(figures["error_05_mv"]) <= 7.2
     assert -7.2 <= float(figures["error_11_mv"]) <= -6.2
