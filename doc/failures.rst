@@ -1178,3 +1178,37 @@ A 48 um driver with its predriver at a third made the fifth delay inverter
 to 1.16 ns and no cell decided at either temperature (run dec_clkc48). The
 kept sizing doubles the driver to 28 um and triples the last delay inverter
 to 1.5 um, which gives 1.36 ns at 0 C and 1.58 ns at 85 C (run dec_clkc28).
+
+40. Bad-input run reading CLKC under the wrong name
+---------------------------------------------------
+
+The first two whole runs of make bad-input stopped at the end of their
+transients (about 6 minutes each) on a missing vector, because CLKC and
+CLKD are ports of the front end and are named xadc.clkc and xadc.clkd inside
+the converter, not xadc.xfe.clkc. Each phase now has its own path, and a
+2-sample run (9 cycles, 80 s) goes ahead of any whole run.
+
+41. Bad-input codes judged against the source
+---------------------------------------------
+
+Judged against the source voltage, 8 of 32 in-range codes fell outside
+0.5 LSB, all on the steep parts of the sine. The signal bottom plates lag
+the source by about 200 ps, as (25 + 9 ohm) x 7.9 pF = 0.27 ns predicts, so
+the run now judges each code against the held bottom-plate difference when
+the top plates open, and prints the lag on its own.
+
+42. Terminal voltages read during start-up
+------------------------------------------
+
+The worst terminal voltage first read 1.55 V at 1.48 ns, while the circuit
+was still leaving its operating point. The first two cycles are now left
+out, and the figures come from the periodic state.
+
+43. Output latency taken as two edges
+-------------------------------------
+
+The bad-input run first paired each code with the sample two edges before
+it. The code read before clock edge n + 3 belongs to the sample taken at
+edge n, and with that pairing no code was wrong. The datasheet's ramp plot
+had the same error (its transfer sat about 13 mV to the right) and is drawn
+with the corrected pairing.
