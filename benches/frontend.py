@@ -627,6 +627,11 @@ def write_log(state, path):
     for cycle, (level, kind, target, expected, decision) in enumerate(state.log):
         lines.append(f"{cycle:7d}  {level * 1e3:9.4f}  {kind:<8}  {target:10d}  {expected:8d}  "
                      f"{decision:8d}")
+    lines.append("# comparator  level_mv  decision  crossing_ns, every point of the estimates")
+    for k in CELLS:
+        for level, decision, time in state.points.get(k, []):
+            crossing = "none" if time is None else f"{time * 1e9:.5f}"
+            lines.append(f"# {k:10d}  {level * 1e3:9.4f}  {int(decision):8d}  {crossing}")
     Path(path).write_text("\n".join(lines) + "\n")
 
 

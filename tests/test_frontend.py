@@ -249,8 +249,11 @@ def test_search_log_names_each_probe_and_its_decision(tmp_path):
     thresholds = ideal_thresholds({12: 4.2e-3})
     state = frontend.search(synthetic(thresholds))
     frontend.write_log(state, tmp_path / "log.txt")
-    rows = [line.split() for line in (tmp_path / "log.txt").read_text().splitlines()[1:]]
+    lines = (tmp_path / "log.txt").read_text().splitlines()
+    rows = [line.split() for line in lines if not line.startswith("#")]
+    points = [line.split()[1:] for line in lines[1:] if line.startswith("#")][1:]
     assert len(rows) == state.cycles
+    assert len(points) == sum(len(state.points[k]) for k in frontend.CELLS)
     assert [row[2] for row in rows[:2]] == ["warm-up", "warm-up"]
     probes = [row for row in rows if row[2] == "probe"]
     assert probes and all(int(row[3]) in frontend.CELLS for row in probes)
