@@ -44,9 +44,9 @@ XPL   XL   XR   LT   VDD  sg13_lv_pmos w=6u   l=0.4u  ng=2  $ 2.4 um^2 for 2 mV,
 XPR   XR   XL   LT   VDD  sg13_lv_pmos w=6u   l=0.4u  ng=2
 
 * output inverters
-XNOP  OUTP XL   VSS  VSS  sg13_lv_nmos w=0.5u l=0.13u       $ drives the SR latch input, 3 fF
+XNOP  OUTP XL   VSS  VSS  sg13_lv_nmos w=2u   l=0.13u       $ trips lower on the slowly rising XL, 0.1 ns sooner than 0.5u at ss
 XPOP  OUTP XL   VDD  VDD  sg13_lv_pmos w=1u   l=0.13u
-XNON  OUTN XR   VSS  VSS  sg13_lv_nmos w=0.5u l=0.13u
+XNON  OUTN XR   VSS  VSS  sg13_lv_nmos w=2u   l=0.13u
 XPON  OUTN XR   VDD  VDD  sg13_lv_pmos w=1u   l=0.13u
 
 * The cell is drawn (layout/comparator.py), so its wire loads come from the

@@ -40,6 +40,7 @@ WIRE          = 0.20     # Metal2 verticals
 TRACK         = 0.24     # Metal3 tracks
 PITCH         = 0.50     # Metal2 lanes and Metal3 tracks
 STRAP_PITCH   = 1.20     # Metal3 input nets over the units, for less coupling between them
+UNIT_PITCH    = 1.00     # Metal3 drain and tail tracks below the units, for less coupling
 BAR           = 0.30     # GatPoly pad height over the gate contact
 BAR_GAP       = 0.18     # Activ to GatPoly pad
 DEVICE_GAP    = 1.00
@@ -48,6 +49,8 @@ PSD_ENC       = 0.30     # pSD around P+ Activ, and around PFET gates
 NWELL_ENC     = 0.62
 EDGE          = 0.40     # cell edge to the first Activ or lane
 WELL_SPACE    = 1.80     # NWell to NWell on another net (NW.b1)
+CENTRE_GAP    = 1.00     # with DEVICE_GAP either side, room for four lanes
+CENTRE_PITCH  = 0.80     # lanes in that gap, apart for less coupling between them
 
 # ----------------------------------------------------------------------------
 # Devices outside the input units: name, type, drain, gate, source, w, l, ng
@@ -69,18 +72,24 @@ DEVICES = {
                    ("XKR1", "n", "KA",   "DR",   "KB",  16.0, 0.13, 8)],
         "centre": [("XMT",  "n", "KB",   "CLK",  "VSS",  4.0, 0.13, 2)],
     },
+    # The latch and its pMOS pair sit beside a centre gap that carries the
+    # XL, XR, OUTP and OUTN lanes, so that the regenerating nodes and the
+    # outputs stay local. The clock inverter and latch tail are drawn as two
+    # halves at the row ends, which the schematic holds as one device each.
     "latch": {
-        "left":   [("XNOP", "n", "OUTP", "XL",   "VSS",  0.5, 0.13, 1),
-                   ("XNL",  "n", "XL",   "XR",   "VSS",  1.0, 0.30, 1),
-                   ("XNDL", "n", "XL",   "DL",   "VSS", 12.0, 0.60, 4)],
-        "centre": [("XNCK", "n", "CLKB", "CLK",  "VSS",  1.0, 0.13, 1)],
+        "left":   [("XNCK", "n", "CLKB", "CLK",  "VSS",  0.5, 0.13, 1),
+                   ("XNDL", "n", "XL",   "DL",   "VSS", 12.0, 0.60, 4),
+                   ("XNOP", "n", "OUTP", "XL",   "VSS",  2.0, 0.13, 1),
+                   ("XNL",  "n", "XL",   "XR",   "VSS",  1.0, 0.30, 1)],
+        "centre": [("GAP",  CENTRE_GAP)],
     },
     "pmos": {
-        "left":   [("XPOP", "p", "OUTP", "XL",   "VDD",  1.0, 0.13, 1),
-                   ("XPDL", "p", "DL",   "CLK",  "VDD",  3.0, 0.13, 1),
+        "left":   [("XPDL", "p", "DL",   "CLK",  "VDD",  3.0, 0.13, 1),
+                   ("XPCK", "p", "CLKB", "CLK",  "VDD",  1.0, 0.13, 1),
+                   ("XPT",  "p", "LT",   "CLKB", "VDD", 12.0, 0.13, 4),
+                   ("XPOP", "p", "OUTP", "XL",   "VDD",  1.0, 0.13, 1),
                    ("XPL",  "p", "XL",   "XR",   "LT",   6.0, 0.40, 2)],
-        "centre": [("XPT",  "p", "LT",   "CLKB", "VDD", 24.0, 0.13, 8),
-                   ("XPCK", "p", "CLKB", "CLK",  "VDD",  2.0, 0.13, 1)],
+        "centre": [("GAP",  CENTRE_GAP)],
     },
 }
 
@@ -89,7 +98,14 @@ TWINS = {"DL": "DR", "XL": "XR", "OUTP": "OUTN", "KA": "KC", "SP": "SN"}
 LEFT = set(TWINS)
 TWINS.update({right: left for left, right in TWINS.items()})
 NAMES = {"XKL1": "XKR2", "XKR1": "XKL2", "XNOP": "XNON", "XNL": "XNR", "XNDL": "XNDR",
-         "XPOP": "XPON", "XPDL": "XPDR", "XPL": "XPR", "XPTL": "XPTR"}
+         "XPOP": "XPON", "XPDL": "XPDR", "XPL": "XPR", "XPTL": "XPTR",
+         "XNCK": "XNCK", "XPCK": "XPCK", "XPT": "XPT"}
+
+# lanes with an empty lane's space either side, for less coupling
+WIDE_LANES = {"DL", "DR"}
+
+# left nets whose lanes run in the centre gap, innermost first; their twins mirror them
+CENTRE_LANES = ["OUTP", "XL"]
 
 # rows whose wells are tied inside the row, one well to each half, instead of
 # one VDD well across the cell
@@ -137,6 +153,10 @@ UNIT_TRACKS = [["DL", "TAIL", "DR", "VSS"], ["DR", "TAIL", "DL", "VSS"]]
 
 # nets that cross the cell from edge to edge, for abutment in the array
 SHARED = ["SP", "SN", "CLK", "VDD", "VSS"]
+
+# The clock track crosses the cell in this row's channel alone, because every
+# other full-width clock track added about 3 fF of CLKC load a cell.
+CLOCK_ROW = "clamp"
 
 PORTS = ["CLK", "SP", "SN"] + [f"GL{i}" for i in range(1, 8)] + [f"GR{i}" for i in range(1, 8)] \
     + ["OUTP", "OUTN", "VDD", "VSS"]
@@ -351,32 +371,45 @@ class Comparator:
         for below, above in nets.values():
             for net in list(below) + list(above):
                 counts[net] = counts.get(net, 0) + 1
-        spine = sorted((net for net, count in counts.items() if count > 1), key=lambda n: (n not in SHARED, n))
+        centre = set(CENTRE_LANES) | {twin(net) for net in CENTRE_LANES}
+        spine = sorted((net for net, count in counts.items() if count > 1 and net not in centre),
+                       key=lambda n: (n not in SHARED, n))
         slots = []
         for net in spine:
             if net in TWINS and twin(net) in slots:
                 continue
             slots.append(net)
-        spine_width = len(slots) * PITCH
+        offsets, x = [], 0.0
+        for net in slots:
+            space = 2 * PITCH if net in WIDE_LANES else PITCH
+            offsets.append(x + (space - PITCH) / 2)
+            x += space
+        spine_width = x
         rows_width = max(width for _, width in placements)
         self.width = snap(2 * (EDGE + spine_width + 0.6) + rows_width)
         self.lanes = {}
         for k, net in enumerate(slots):
-            left = snap(EDGE + WIRE / 2 + k * PITCH)
+            left = snap(EDGE + WIRE / 2 + offsets[k])
             right = snap(self.width - left)
             if net in TWINS:
-                self.lanes[net], self.lanes[twin(net)] = [left], [right]
+                # each left net keeps to the left edge, beside its own devices
+                near = net if net in LEFT else twin(net)
+                self.lanes[near], self.lanes[twin(near)] = [left], [right]
             else:
                 self.lanes[net] = [left, right]
+        for k, net in enumerate(CENTRE_LANES):
+            left = snap(self.width / 2 - CENTRE_PITCH / 2 - k * CENTRE_PITCH)
+            self.lanes[net], self.lanes[twin(net)] = [left], [snap(self.width - left)]
 
         # rows bottom to top, each between its two channels
         y = EDGE + 0.3
         for row, (placed, width) in zip(rows, placements):
             below = order_tracks(nets[row.name][0], row.below)
             above = order_tracks(nets[row.name][1], row.above)
+            low_pitch = UNIT_PITCH if row.above == GATE_TRACKS else PITCH
             for k, net in enumerate(reversed(below)):
-                self.tracks[(row.name, "below", net)] = snap(y + k * PITCH)
-            y = snap(y + len(below) * PITCH + 0.35)
+                self.tracks[(row.name, "below", net)] = snap(y + k * low_pitch)
+            y = snap(y + (len(below) - 1) * low_pitch + PITCH + 0.35)
             top = self.draw_row(row, placed, snap((self.width - width) / 2), y)
             y = snap(top + 0.55)
             pitch = STRAP_PITCH if row.above == GATE_TRACKS else PITCH
@@ -454,15 +487,25 @@ class Comparator:
                 ys[1], ys[2] = min(ys[1], y), max(ys[2], y)
             half = (STRAP_WIDTH[net] if name.startswith("units") and side == "above" and net in STRAP_WIDTH
                     else TRACK) / 2
-            if net in SHARED:
+            if net in SHARED and not self.local_clock(name, side, net):
                 box(self.cell, METAL3, 0, y - half, self.width, y + half)
                 self.labels.setdefault(net, (1.0, y))
+            elif net in SHARED:
+                # one piece from each edge lane to the pins of that half
+                pins = [pin.x for row, pin in self.pins if row.name == name and pin.net == net]
+                for lane in self.lanes[net]:
+                    near = [x for x in pins if (x < self.width / 2) == (lane < self.width / 2)] + [lane]
+                    box(self.cell, METAL3, min(near) - end, y - TRACK / 2, max(near) + end, y + TRACK / 2)
             else:
                 box(self.cell, METAL3, min(xs) - end, y - TRACK / 2, max(max(xs) + end, min(xs) - end + 0.7),
                     y + TRACK / 2)
                 self.labels.setdefault(net, (max(self.spans.get((name, side, net), xs)), y))
         for x, (net, low, high) in reach.items():
             box(self.cell, METAL2, x - WIRE / 2, low - end, x + WIRE / 2, high + end)
+
+    def local_clock(self, name, side, net):
+        """CLK crosses the cell in the clamp row's channel only, and reaches the other rows from both edges."""
+        return net == "CLK" and name != CLOCK_ROW
 
     # ------------------------------------------------------------------------
     def port_labels(self, cell, names, dx=0.0):
@@ -526,7 +569,7 @@ def array(comparator, cells=15):
 
     # shared nets run on through the left margin
     for (name, side, track), y in comparator.tracks.items():
-        if base(track) in SHARED:
+        if base(track) in SHARED and not comparator.local_clock(name, side, base(track)):
             half = (STRAP_WIDTH.get(base(track), TRACK) if name.startswith("units") and side == "above" else TRACK) / 2
             box(top, METAL3, 0, y - half, left, y + half)
     # the VDD well runs on through the margin, the reset wells stay inside the cell

@@ -109,3 +109,45 @@ def test_each_reset_well_holds_only_its_own_drain(drawn):
         xs = [pin.x for pin in pins if pin.net == net]
         assert len(xs) == 2 and all(low < x < high for x in xs), net
         assert not any(low < pin.x < high for pin in pins if pin.net == comparator.twin(net))
+
+
+# ----------------------------------------------------------------------------
+# Lanes and the clock track
+# ----------------------------------------------------------------------------
+def test_each_left_net_has_its_lane_on_the_left_and_its_twin_mirrored(drawn):
+    for net in comparator.LEFT & set(drawn.lanes):
+        (left,), (right,) = drawn.lanes[net], drawn.lanes[comparator.twin(net)]
+        assert left < drawn.width / 2 < right, net
+        assert right == pytest.approx(drawn.width - left), net
+
+
+def test_latch_nodes_and_outputs_run_in_the_centre_gap(drawn):
+    centre = drawn.width / 2
+    reach = comparator.CENTRE_GAP / 2 + comparator.DEVICE_GAP
+    for net in ("XL", "XR", "OUTP", "OUTN"):
+        assert abs(drawn.lanes[net][0] - centre) < reach, net
+    latch = [pin.x for row, pin in drawn.pins if row.name in ("latch", "pmos")]
+    lanes = [drawn.lanes[net][0] for net in ("XL", "XR", "OUTP", "OUTN")]
+    gap = min(abs(x - lane) for x in latch for lane in lanes)
+    assert gap >= comparator.WIRE + 0.21 - 1e-6
+
+
+def full_width_tracks(drawn, net):
+    ys = {y for (name, side, track), y in drawn.tracks.items() if comparator.base(track) == net}
+    found = set()
+    for polygon in drawn.cell.polygons:
+        (x0, y0), (x1, y1) = polygon.bounding_box()
+        if (polygon.layer, polygon.datatype) == comparator.METAL3 and x0 <= 0 and x1 >= drawn.width:
+            found |= {y for y in ys if y0 < y < y1}
+    return found
+
+
+def test_clock_crosses_the_cell_once(drawn):
+    assert len(full_width_tracks(drawn, "CLK")) == 1
+    assert len(full_width_tracks(drawn, "VSS")) >= 2
+
+
+def test_clock_crosses_in_every_channel_when_no_row_is_named(monkeypatch):
+    monkeypatch.setattr(comparator, "CLOCK_ROW", "nowhere")
+    monkeypatch.setattr(comparator.Comparator, "local_clock", lambda self, name, side, net: False)
+    assert len(full_width_tracks(comparator.Comparator(), "CLK")) == 4
