@@ -364,7 +364,8 @@ def pin_ends(text, path):
     """Ends of doc/pin_ends.txt: impedances and, per corner, errors or the stop."""
     ends = []
     for block in re.split(r"\n\s*\n", text):
-        head = re.match(r"^(\w+): (VCMI [^,]+, REFP [^,]+, REFN [^,]+), exit status (\d+)",
+        head = re.match(r"^(\w+): (VCMI [^,]+, REFP [^,]+, REFN [^,]+(?:, [^,]+)*?), "
+                        r"exit status (\d+)",
                         block.strip())
         if not head:
             continue
