@@ -1212,3 +1212,106 @@ it. The code read before clock edge n + 3 belongs to the sample taken at
 edge n, and with that pairing no code was wrong. The datasheet's ramp plot
 had the same error (its transfer sat about 13 mV to the right) and is drawn
 with the corrected pairing.
+
+44. Decision time of the drawn comparator, by stage
+---------------------------------------------------
+
+A decision takes::
+
+    t_d = t_T + t_I + t_R + t_O
+
+where t_T = C_T dV_T / I_MT is the tail falling about 0.45 V after its
+reset, t_I = C_D (VDD - V_R) / (I_T/2) is DL falling to the release level
+V_R of about 0.5 V, t_R = (C_X / g_m) ln(dV_X1 / dV_X0) is the regeneration
+of XL and XR and t_O = C_O (VDD/2) / I_NOP is the output inverter. At ss and
+0 C, with the layout of 6b8b100, DL fell at 0.72 V/ns, so I_T/2 was about
+190 uA with 74 fF of wiring on about 190 fF of devices. The regeneration
+time constant was 119 ps (161 ps at 85 C), which with C_X of about 84 fF
+(31 fF of wiring) gives g_m of 0.71 and 0.52 mS, against 0.66 and 0.55 mS
+from the operating point of XPL. Wiring made 28 % of the load of DL, 80 % of
+TAIL, 37 % of XL and 82 % of OUTP. One decision of comparator 15 (single
+decision deck, 5 mV beyond 356.8 mV, CLK high stretched, extracted) took
+1.828 ns against 1.112 ns on the schematic. Removing the wiring of one net
+group at a time saved 0.385 ns on XL and XR, 0.264 ns on OUTP and OUTN,
+0.142 ns on DL and DR, 0.104 ns on TAIL and at most 0.012 ns on any other
+net, so the regenerating nodes and the outputs cost far more per fF than
+the larger wiring of DL and TAIL.
+
+45. Output lanes on the far side of the cell
+--------------------------------------------
+
+The lanes of each twin pair were assigned by name, so OUTP took the right
+lane while XNOP sat in the left half, and its tracks crossed the cell twice
+(22.2 fF). With each left net on the left lane OUTP carries 9.6 fF, and the
+single decision fell from 1.828 to 1.727 ns at 0 C and from 2.138 to
+2.028 ns at 85 C. Kept.
+
+46. Latch nodes in a centre gap
+-------------------------------
+
+XL's tracks reached from the edge lane to XNR in the right half. The latch
+and pMOS rows now leave a 1 um gap at the centre that carries the XL, XR,
+OUTP and OUTN lanes, and the clock inverter and latch tail are drawn as
+halves at the row ends. With XL innermost, XL carried 20.0 fF (6.15 fF of it
+to XR) and the decision took 1.609 and 1.883 ns. With OUTP innermost, XL
+carried 16.7 fF and the decision took 1.562 and 1.828 ns. With the gap's
+lanes 0.8 um apart, XL carries 16.3 fF and OUTP 5.6 fF, and the decision
+takes 1.530 and 1.794 ns. Kept.
+
+47. Output inverter nMOS of 2 um
+--------------------------------
+
+XNOP took 0.43 ns from XL at VDD/2 to OUTP at VDD/2. A 2 um device trips
+lower on the slowly rising XL, and the decision fell to 1.436 ns at 0 C and
+1.678 ns at 85 C. The offset sigma is 5.63 mV at tt (24 samples, schematic)
+against 5.60 mV, and the energy 1082.0 fJ against 1074.0 fJ at tt on the
+schematic. Kept.
+
+48. Latch pMOS pair of 12 um
+----------------------------
+
+A 12 um pair (ng = 4) took the decision to 1.263 and 1.448 ns and a 9 um
+pair to 1.269 and 1.476 ns. The 12 um pair with the 2 um output nMOS read
+5.90 mV of offset sigma at tt (24 samples, schematic) against 5.60 mV,
+because the pair then wins the race against the release devices before the
+first stage has gained. Not kept.
+
+49. Drain and tail tracks spaced apart
+--------------------------------------
+
+The unit rows' DL, TAIL and DR tracks were 0.5 um apart, which gave DL 25 to
+30 fF of coupling to TAIL. At a 1 um pitch DL carries 55.9 fF and TAIL
+85.3 fF, and with an empty lane's space either side of the DL and DR lanes,
+50.4 fF and 77.1 fF. With the 12 um pair the decision went from 1.263 and
+1.448 ns to 1.226 and 1.409 ns, then 1.219 and 1.404 ns. Kept.
+
+50. Clock crossing the cell once, and a wider tail switch
+---------------------------------------------------------
+
+CLK was a full-width track in four channels, 44 fF a cell. It now crosses
+the cell only in the clamp row's channel and reaches the other rows from
+the edge lanes, for 34.0 fF. About 840 fF more on CLKC, standing in for the
+other fourteen cells, slows one decision by 0.145 ns at 0 C and 0.138 ns at
+85 C, so the CLKC edge takes part of the decision time. With the 12 um
+pair, a 6 um tail switch brought the decision to 1.132 and 1.294 ns and an
+8 um switch to 1.084 and 1.230 ns. The decision bench on the extraction at
+ss with the 12 um pair and the 8 um switch read 1.512 ns at 85 C (916 s of
+CPU), but the offset sigma was 6.42 mV at tt (24 samples, schematic)
+against 5.60 mV. With mismatch on one group alone, the units gave 3.12 mV,
+the release pair 3.36 mV and the pMOS pair 3.51 mV. The pair and the tail
+switch are back at 6 um and 4 um, because the offset row already misses.
+
+51. Decision time with the kept changes
+---------------------------------------
+
+With items 45 to 47, 49 and the clock crossing of item 50, the extracted
+wiring is DL and DR 50.7 fF, TAIL 77.1 fF, XL 16.1 fF, XR 16.4 fF, OUTP
+5.9 fF, OUTN 6.0 fF, CLKB 50.5 fF and CLK 34.6 fF. One decision takes
+1.372 ns at 0 C and 1.616 ns at 85 C, with a regeneration time constant of
+96 and 130 ps, and DL falls at 0.88 V/ns. The decision bench on the
+extraction at ss (with the 14 um CLKC driver and 60 fF on CLKC) read 1.61 to
+1.77 ns at 0 C where a decision came, 104 timed cycles gave none, and at
+85 C no cell decided before CLKC fell (1871 s of CPU for both
+temperatures). offset_nominal on the extraction is -0.19, -0.12 and
+-0.21 mV at tt, ss and ff, and the energy 1266.1 fJ at tt on the extraction
+against 1348.7 fJ before. The layout key stays off in signoff/flash4.toml.
