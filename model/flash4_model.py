@@ -3,20 +3,27 @@
 # ============================================================================
 """Transition levels, noise and metastability of flash4, then its encoder.
 
-Comparator k trips where the held signal equals its held threshold. Referred to
-the converter input, with g_s the gain of the signal nets and g_r that of the
-reference nets,
+The track-and-hold gives the comparators a held signal difference
+S = g_s (v[n] + m v[n-1]) + s_0 and a held reference difference R = g_r Vref.
+Comparator k, with M = |k - 8| reference units a side, decides positive where
 
-    T_k = (g_r / g_s) * (k - 8) * LSB + (e_k + o_k + c_k) / g_s
+    S > (1 + b) (k - 8) / 7 * R + sign(k - 8) p(M) + o_k + c_k
 
-where e_k + o_k + c_k is the comparator's own error at its gates: systematic
-error, offset and the kick of cells that decided earlier, measured together on
-the array with held inputs. Every decision sees Gaussian input noise of sigma
-n / g_s. An input within w / 2 of a threshold at the gates does not resolve in
-the evaluation window, and the SR latch keeps its previous decision.
+with b = s (V_r - V_s) the common-mode term, s the relative change of the
+reference units' weight per volt of held reference common mode V_r above the
+signal's V_s, p(M) = a M (7 - M) / 12.25 the pair compression, which is zero
+at M = 0 and, by symmetry, at M = 7, o_k the comparator's own offset on its
+held nets (its own kick included) and c_k the kick of the cells that decide
+earlier. Since (k - 8) Vref / 7 is (k - 8) LSB, the transition at the
+converter input is
 
-The track-and-hold leaves a share m of the previous sample in the held signal,
-so comparator k sees v[n] + m v[n-1] against T_k.
+    T_k = [(1 + b) (g_r / g_s) (k - 8) LSB + (sign(k - 8) p(M) + o_k + c_k - s_0) / g_s]
+          / (1 + m r)
+
+where r is the previous sample over the present one (r = -1 after a mirror
+sample, as near Nyquist). Every decision sees Gaussian noise of sigma n / g_s
+at the input, and an input within w / 2 of a threshold at the gates does not
+resolve before reset, so the SR latch keeps its previous decision.
 """
 from dataclasses import dataclass, field
 
@@ -27,26 +34,66 @@ import encoder
 LSB = 0.05
 CELLS = range(1, 16)
 FULL_SCALE = 0.8
+REFERENCE = 0.35
+PEAK = 3.5 * 3.5             # M (7 - M) at its peak
+
+
+def units(k):
+    return abs(k - 8)
+
+
+def compression_shape(k):
+    """sign(k - 8) M (7 - M) / 12.25, one at the peak."""
+    return np.sign(k - 8) * units(k) * (7 - units(k)) / PEAK
+
+
+def split_errors(errors, reference):
+    """Common-mode term b, compression amplitude a and offsets o_k from the errors of
+    the fifteen cells at their gates, each error less (k - 8) / 7 of the held
+    reference difference.
+
+    b and a are the least-squares fit of the two odd shapes; every cell keeps
+    its residue as offset, so that the sum of the parts is the measured error.
+    """
+    if sorted(errors) != list(CELLS):
+        raise ValueError("an error is needed for every one of the fifteen cells")
+    shapes = np.array([[(k - 8) / 7 * reference for k in CELLS],
+                       [compression_shape(k) for k in CELLS]]).T
+    values = np.array([errors[k] for k in CELLS])
+    (common, amplitude), *_ = np.linalg.lstsq(shapes, values, rcond=None)
+    offsets = {k: errors[k] - common * (k - 8) / 7 * reference
+               - amplitude * compression_shape(k) for k in CELLS}
+    return float(common), float(amplitude), offsets
 
 
 @dataclass
 class Parameters:
     signal_gain: float
     reference_gain: float
-    gate_errors: dict = field(default_factory=dict)
+    signal_offset: float = 0.0
+    memory: float = 0.0
+    common_mode: float = 0.0
+    compression: float = 0.0
+    offsets: dict = field(default_factory=dict)
+    kicks: dict = field(default_factory=dict)
     noise: float = 0.0
     window: float = 0.0
-    memory: float = 0.0
+
+    def gate_threshold(self, k):
+        """Held signal difference at which comparator k changes its decision."""
+        held_reference = self.reference_gain * REFERENCE
+        return (1 + self.common_mode) * (k - 8) / 7 * held_reference \
+            + self.compression * compression_shape(k) \
+            + self.offsets.get(k, 0.0) + self.kicks.get(k, 0.0)
 
     def transitions(self, mirror=False):
         """Transition level of every comparator at the converter input, in volts.
 
         After a mirror sample, v[n-1] = -v[n] as near Nyquist, the held signal
-        is v (1 - m), so every level moves out by 1 / (1 - m).
+        is g_s v (1 - m), so every level moves out by 1 / (1 - m).
         """
-        ratio = self.reference_gain / self.signal_gain
         scale = 1 / (1 - self.memory) if mirror else 1.0
-        return {k: scale * (ratio * (k - 8) * LSB + self.gate_errors.get(k, 0.0) / self.signal_gain)
+        return {k: scale * (self.gate_threshold(k) - self.signal_offset) / self.signal_gain
                 for k in CELLS}
 
 
@@ -75,6 +122,9 @@ def convert(samples, parameters, seed=1):
     return codes
 
 
+# ----------------------------------------------------------------------------
+# Records
+# ----------------------------------------------------------------------------
 def coherent_sine(count=4096, cycles=2039, dbfs=-0.5):
     """Coherent sine of the given level, an odd number of cycles near Nyquist."""
     amplitude = FULL_SCALE / 2 * 10 ** (dbfs / 20)
@@ -97,3 +147,27 @@ def enob_of_values(values, cycles):
         raise ValueError("no error power in the record")
     sinad = 10 * np.log10(signal / error)
     return (sinad - 1.76) / 6.02
+
+
+def linearity(codes, levels):
+    """DNL and INL in LSB of codes 1 to 14 from a slow ramp over the given input levels.
+
+    Each code's width is its count of samples times the ramp step, and the
+    transitions follow from the cumulative counts.
+    """
+    codes = np.asarray(codes)
+    levels = np.asarray(levels, dtype=float)
+    if len(codes) != len(levels) or len(codes) < 2:
+        raise ValueError("codes and levels must be two records of one length")
+    if np.any(np.diff(levels) <= 0):
+        raise ValueError("the ramp must rise")
+    step = float(np.mean(np.diff(levels)))
+    counts = np.bincount(codes, minlength=16)[:16]
+    if (counts[1:15] == 0).any():
+        raise ValueError("missing codes " + " ".join(str(c) for c in range(1, 15)
+                                                      if counts[c] == 0))
+    dnl = counts[1:15] * step / LSB - 1
+    edges = levels[0] + np.cumsum(counts)[:15] * step - step / 2
+    ideal = (np.arange(1, 16) - 8) * LSB
+    inl = (edges - ideal) / LSB
+    return dnl, inl
