@@ -6,7 +6,8 @@ SIGNOFF ?= signoff
 CONFIG  := signoff/flash4.toml
 DRAWN   := signoff/comparator.toml
 
-.PHONY: all generated encoder layout test signoff check bench conversion corners crossings pin-ends clean
+.PHONY: all generated encoder layout test signoff check bench conversion corners crossings pin-ends \
+        model-linearity model-spectrum clean
 
 BENCH   ?= ramp64
 CORNER  ?= tt
@@ -69,6 +70,21 @@ conversion:
 corners: all
 	$(SIGNOFF) sim $(CONFIG) thresholds model --corner tt,ss,ff --samples 24 \
 	    --out build/signoff/corners
+
+# ----------------------------------------------------------------------------
+# Long ramp and spectrum of the model at the nominal points, outside CI
+# ----------------------------------------------------------------------------
+MODEL_RUNS := build/signoff/model-records
+MODEL_FITS := $(foreach corner,tt ss ff,$(MODEL_RUNS)/spec/model/$(corner))
+
+$(MODEL_RUNS)/spec/model/ss/parameters.json: | all
+	$(SIGNOFF) sim $(CONFIG) model --corner tt,ss,ff --samples 0 -j 2 --out $(MODEL_RUNS)
+
+model-linearity: $(MODEL_RUNS)/spec/model/ss/parameters.json
+	$(PYTHON) benches/model_records.py linearity $(MODEL_FITS)
+
+model-spectrum: $(MODEL_RUNS)/spec/model/ss/parameters.json
+	$(PYTHON) benches/model_records.py spectrum $(MODEL_FITS)
 
 # ----------------------------------------------------------------------------
 # Shortest block benches at the crossings of the ranges, outside CI
