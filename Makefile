@@ -81,10 +81,10 @@ $(MODEL_RUNS)/spec/model/ss/parameters.json: | all
 	$(SIGNOFF) sim $(CONFIG) model --corner tt,ss,ff --samples 0 -j 2 --out $(MODEL_RUNS)
 
 model-linearity: $(MODEL_RUNS)/spec/model/ss/parameters.json
-	$(PYTHON) benches/model_records.py linearity $(MODEL_FITS)
+	$(PYTHON) benches/model_records.py linearity $(MODEL_FITS) > doc/model_linearity.txt
 
 model-spectrum: $(MODEL_RUNS)/spec/model/ss/parameters.json
-	$(PYTHON) benches/model_records.py spectrum $(MODEL_FITS)
+	$(PYTHON) benches/model_records.py spectrum $(MODEL_FITS) > doc/model_spectrum.txt
 
 # ----------------------------------------------------------------------------
 # Shortest block benches at the crossings of the ranges, outside CI

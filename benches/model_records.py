@@ -3,7 +3,9 @@
 # model_records.py            long ramp and spectrum from fitted models
 # ============================================================================
 import argparse
+import datetime
 import json
+import subprocess
 import sys
 from pathlib import Path
 
@@ -51,17 +53,26 @@ def main():
     parser.add_argument("record", choices=["linearity", "spectrum"])
     parser.add_argument("folders", nargs="+", help="run folders holding parameters.json")
     arguments = parser.parse_args()
+    commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, text=True,
+                            capture_output=True).stdout.strip() or "unknown"
+    started = datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%d %H:%M UTC")
+    print(f"flash4 model {arguments.record} record")
+    print(f"Written by benches/model_records.py (make model-{arguments.record}), not by hand.")
+    print(f"Commit {commit}, written {started}.")
+    print("Model fitted by the model bench from schematic block benches at each nominal point,")
+    print("no mismatch; the run folder of each fit is named on its line.")
+    print()
     try:
         for folder in arguments.folders:
             parameters = load(folder)
-            name = Path(folder).name
+            name = str(folder)
             if arguments.record == "linearity":
                 dnl, inl = linearity(parameters)
-                print(f"{name:<12} dnl {dnl.min():+.3f} to {dnl.max():+.3f} LSB   "
+                print(f"{name}: dnl {dnl.min():+.3f} to {dnl.max():+.3f} LSB   "
                       f"inl {inl.min():+.3f} to {inl.max():+.3f} LSB   {RAMP_SAMPLES} samples")
             else:
                 enob, sfdr = spectrum(parameters)
-                print(f"{name:<12} enob {enob:.3f} bit   sfdr {sfdr:.1f} dB   "
+                print(f"{name}: enob {enob:.3f} bit   sfdr {sfdr:.1f} dB   "
                       f"{SPECTRUM_SAMPLES} samples, {SPECTRUM_CYCLES} cycles")
     except (ValueError, TypeError) as error:
         print(f"model_records.py: {error}", file=sys.stderr)
