@@ -1,6 +1,7 @@
 # ============================================================================
 # test_model_bench.py         parameter fit of the model bench
 # ============================================================================
+import importlib.util
 import math
 import sys
 from pathlib import Path
@@ -12,7 +13,11 @@ sys.path.insert(0, str(ROOT / "benches"))
 sys.path.insert(0, str(ROOT / "model"))
 
 import flash4_model as model  # noqa: E402
-import model as bench  # noqa: E402
+
+# benches/model.py shares its name with the model folder, so it is loaded by path
+SPEC = importlib.util.spec_from_file_location("model_bench", ROOT / "benches" / "model.py")
+bench = importlib.util.module_from_spec(SPEC)
+SPEC.loader.exec_module(bench)
 
 HOLD = {"signal_gain": 0.86, "reference_gain": 0.85, "signal_offset": 0.0, "memory": 0.005}
 TAU = 0.15e-9
