@@ -77,7 +77,7 @@ corners: all
 MODEL_RUNS := build/signoff/model-records
 MODEL_FITS := $(foreach corner,tt ss ff,$(MODEL_RUNS)/spec/model/$(corner))
 
-$(MODEL_RUNS)/spec/model/ss/parameters.json: | all
+$(MODEL_RUNS)/spec/model/ss/parameters.json:
 	$(SIGNOFF) sim $(CONFIG) model --corner tt,ss,ff --samples 0 -j 2 --out $(MODEL_RUNS)
 
 model-linearity: $(MODEL_RUNS)/spec/model/ss/parameters.json
