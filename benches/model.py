@@ -22,13 +22,13 @@ import frontend  # noqa: E402
 import model_comparator  # noqa: E402
 import runner  # noqa: E402
 
-REFERENCE = frontend.REFERENCE
-SWING = 0.3
-LAST_READ = 1.5e-9         # the run ends this long after the last CLK edge, once CLKC has risen
-BOLTZMANN = 1.380649e-23
-HOLD_PER_GATE = 75e-15     # cap_cmim a gate on every held net
-SIGNAL_GATES = 105         # gates on SP and on SN
-REFERENCE_GATES = 56       # gates on RP and on RN
+REFERENCE       = frontend.REFERENCE
+SWING           = 0.3
+LAST_READ       = 1.5e-9     # the run ends this long after the last CLK edge, once CLKC has risen
+BOLTZMANN       = 1.380649e-23
+HOLD_PER_GATE   = 75e-15     # cap_cmim a gate on every held net
+SIGNAL_GATES    = 105        # gates on SP and on SN
+REFERENCE_GATES = 56         # gates on RP and on RN
 
 
 # ----------------------------------------------------------------------------
