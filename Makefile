@@ -74,16 +74,23 @@ corners: all
 # ----------------------------------------------------------------------------
 # Long ramp and spectrum of the model at the nominal points, outside CI
 # ----------------------------------------------------------------------------
-MODEL_RUNS := build/signoff/model-records
-MODEL_FITS := $(foreach corner,tt ss ff,$(MODEL_RUNS)/spec/model/$(corner))
+MODEL_RUNS    ?= build/signoff/model-records
+MODEL_SAMPLES ?= build/signoff/model-samples
+MODEL_FITS    := $(foreach corner,tt ss ff,$(MODEL_RUNS)/spec/model/$(corner)) \
+                 $(foreach sample,$(shell seq 1 24),$(MODEL_SAMPLES)/spec/model/ss_sample_$(sample))
 
 $(MODEL_RUNS)/spec/model/ss/parameters.json:
 	$(SIGNOFF) sim $(CONFIG) model --corner tt,ss,ff --samples 0 -j 2 --out $(MODEL_RUNS)
 
-model-linearity: $(MODEL_RUNS)/spec/model/ss/parameters.json
+$(MODEL_SAMPLES)/spec/model/ss_sample_24/parameters.json:
+	$(SIGNOFF) sim $(CONFIG) model --corner ss --samples 24 -j 2 --out $(MODEL_SAMPLES)
+
+model-linearity: $(MODEL_RUNS)/spec/model/ss/parameters.json \
+                 $(MODEL_SAMPLES)/spec/model/ss_sample_24/parameters.json
 	$(PYTHON) benches/model_records.py linearity $(MODEL_FITS) > doc/model_linearity.txt
 
-model-spectrum: $(MODEL_RUNS)/spec/model/ss/parameters.json
+model-spectrum: $(MODEL_RUNS)/spec/model/ss/parameters.json \
+                $(MODEL_SAMPLES)/spec/model/ss_sample_24/parameters.json
 	$(PYTHON) benches/model_records.py spectrum $(MODEL_FITS) > doc/model_spectrum.txt
 
 # ----------------------------------------------------------------------------

@@ -59,8 +59,8 @@ def main():
     print(f"flash4 model {arguments.record} record")
     print(f"Written by benches/model_records.py (make model-{arguments.record}), not by hand.")
     print(f"Commit {commit}, written {started}.")
-    print("Model fitted by the model bench from schematic block benches at each nominal point,")
-    print("no mismatch; the run folder of each fit is named on its line.")
+    print("Model fitted by the model bench from schematic block benches, at the nominal points")
+    print("and for each mismatch sample; the run folder of each fit is named on its line.")
     print()
     try:
         for folder in arguments.folders:
