@@ -46,13 +46,14 @@ def hold_reads():
     return "\n".join(lines)
 
 
-def gain_deck(header, netlist):
+def gain_deck(header, netlist, common=frontend.VCMI):
     """Six cycles at -SWING, -SWING, +SWING, +SWING, -SWING, -SWING; the nets are
     read just before CLKC rises in the last four, so that each level is held
-    once after either level. The last evaluation is not simulated."""
+    once after either level, with the input at the common mode given. The last
+    evaluation is not simulated."""
     levels = [-SWING, -SWING, SWING, SWING, -SWING, -SWING]
-    positive = frontend.input_pwl(levels, 1)
-    negative = frontend.input_pwl(levels, -1)
+    positive = frontend.input_pwl(levels, 1, common)
+    negative = frontend.input_pwl(levels, -1, common)
     outputs = " ".join(f"t{k}p t{k}n" for k in frontend.CELLS)
     latches = "\n".join(f"XSR{k:<3}t{k}p t{k}n q{k} vdd 0 sr_latch" for k in frontend.CELLS)
     reads = hold_reads()
@@ -176,7 +177,8 @@ def main():
     folder.mkdir(parents=True, exist_ok=True)
     ledger = Ledger()
     try:
-        log = runner.batch(gain_deck(header, netlist), folder, "gains")
+        common = frontend.input_common(seed)
+        log = runner.batch(gain_deck(header, netlist, common), folder, "gains")
         hold = {name: runner.figure(log, name) for name in
                 ["signal_gain", "memory", "signal_offset", "reference_gain", "signal_common",
                  "reference_common", "idle_common"]}
@@ -199,6 +201,7 @@ def main():
         codes = flash4_model.convert(sine, parameters, seed=int(seed) if seed else 1)
         print(f"enob = {flash4_model.enob(codes, cycles):.4f}")
         ledger.book("model", 0)
+        print(f"input_cm_offset_mv = {(common - frontend.VCMI) * 1e3:.1f}")
         print(f"signal_gain = {hold['signal_gain']:.5f}")
         print(f"reference_gain = {hold['reference_gain']:.5f}")
         print(f"signal_offset_mv = {hold['signal_offset'] * 1e3:.4f}")

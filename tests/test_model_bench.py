@@ -62,3 +62,12 @@ def test_fit_fails_without_timed_decisions():
                         for k, points in result["points"].items()}
     with pytest.raises(ValueError):
         bench.fit(HOLD, result, 1e-3)
+
+
+@pytest.mark.parametrize("common", [0.697, 0.703])
+def test_gain_deck_follows_the_input_common_mode(common):
+    deck = bench.gain_deck("header.spice", "cells.spice", common)
+    # +0.3 V differential puts each leg 0.15 V from the common mode
+    assert f"{common + 0.15:.6f}" in deck
+    assert f"{common - 0.15:.6f}" in deck
+    assert f"{0.7 + 0.15:.6f}" not in deck
