@@ -1315,3 +1315,68 @@ extraction at ss (with the 14 um CLKC driver and 60 fF on CLKC) read 1.61 to
 temperatures). offset_nominal on the extraction is -0.19, -0.12 and
 -0.21 mV at tt, ss and ff, and the energy 1266.1 fJ at tt on the extraction
 against 1348.7 fJ before. The layout key stays off in signoff/flash4.toml.
+
+52. Model levels from interpolated imbalances
+---------------------------------------------
+
+The model bench took each comparator's level from the imbalance of the
+array on hold nets driven through 50 ohm, interpolated between mid-codes.
+Its levels sat outside the front end's by an amount that grew with k-8,
+-10.1 mV at threshold 1 and +13.7 mV at threshold 15 at tt (0.27 LSB), and
+-21.1 mV at threshold 1 at ss (0.42 LSB). The interpolation misses the latch
+offset, and driven nets are not held as the converter holds them. Every
+level now comes from decisions of the comparator on its own floating held
+nets (benches/model_comparator.py).
+
+53. Comparator bisection at twice the budget
+--------------------------------------------
+
+A bisection of all fifteen cells at once took 18 cycles and 72 to 79 s of
+CPU at tt and ss, 8 steps from +-50 mV to 0.39 mV with each probe after its
+mirror and two warm-up cycles first. The model bench would then have cost
+about 64 CPU-minutes in CI against 59 before. Its levels matched the present
+bench within 0.4 mV. The bench now places its probes from decision times.
+
+54. Decision-time estimate biased toward the first probe
+--------------------------------------------------------
+
+After the two bracketing probes, 5 to 10 mV from the threshold, the
+estimate from t = t0 - tau ln|v - T| was 0.5 to 0.95 mV off at ss, always
+toward the first probe, and a step of one window from the near end then
+took 6 probes (13 cycles). Steps after a missed estimate now start at two
+windows, which gives 5 probes and 11 cycles at ss. The cause (a t0 that
+depends on the side, as item 18 saw) was not separated.
+
+55. Metastable window from each cell's own timing at ss
+-------------------------------------------------------
+
+With 5 probes, most cells at ss had only two timed decisions, because probes
+within about 1.2 mV had not decided when read, and the fit of each cell's
+own timing failed. tau is now fitted over all cells with an intercept each:
+102 ps (tt), 187 ps (ss) and 79 ps (ff). The median metastable window at the
+gates is 2.2 uV, 2.47 mV and 19 nV.
+
+56. One-term compression fit
+----------------------------
+
+Fitting the pair compression alone, a M(7-M)/12.25, left +-2.7 mV of offset
+at M = 7 at tt. The errors grow with k-8 by 0.96 % (tt), 0.86 % (ss) and
+0.99 % (ff) of the held reference, and the reference common mode is held
+1.9, 1.3 and 2.6 mV above the signal's, so a common-mode term is fitted
+beside it. The implied sensitivities (5.0, 6.4 and 3.8 per volt, and 1.9 per
+volt with the planted track-and-hold fault's -16.6 mV step) are not alike,
+so the term also carries something other than common mode.
+
+57. Kick of cells that decide earlier not in the model
+------------------------------------------------------
+
+The comparator bench holds each cell on its own nets, so it carries only its
+own kick. The front end less the model, in mV for cells 1 to 15, was:
+
+- tt: -0.91 +1.24 +2.23 +2.11 +1.67 +0.75 +0.52 +0.81 -0.58 -0.74 -1.61 -2.11 -2.18 -1.24 -0.34
+- ss: -3.31 -1.06 -0.18 +0.38 -0.18 -0.15 -0.36 +0.19 +0.35 +0.15 +0.23 -0.43 +0.13 +1.11 +3.45
+- ff: +0.86 +2.78 +2.65 +3.25 +2.25 +2.29 +1.59 +0.19 -1.58 -2.28 -2.18 -3.24 -2.59 -3.01 -1.28
+
+The model's kick term c_k is zero, because no bench of the kick between
+cells exists yet. The front end reports the farther edge of its 1 mV
+window, so up to 1 mV of any outward gap is its own.
