@@ -1380,3 +1380,9 @@ own kick. The front end less the model, in mV for cells 1 to 15, was:
 The model's kick term c_k is zero, because no bench of the kick between
 cells exists yet. The front end reports the farther edge of its 1 mV
 window, so up to 1 mV of any outward gap is its own.
+
+With the 28 um CLKC driver of item 39 and the array's CLKC straps in the
+decision bench, the extracted comparator at ss read 1.63 to 1.84 ns at 0 C
+where a decision came, against a window of 1.63 ns, and no cell decided
+before CLKC fell at 85 C (run dec_ext_clk28, with the layout key set in a
+configuration under build/ that is not committed).
