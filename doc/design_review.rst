@@ -224,8 +224,13 @@ The table lists every case that held for the plan.
        switches were then widened 1.6 times, which brings the memory to
        0.51 % at ss and the outer thresholds at the ss nominal point to
        about 5.5 mV (item 36).
+       The model takes its memory coefficient from the track-and-hold run of
+       the model bench, with the array as load and each level held after
+       its opposite, and its comparators from their own decisions on
+       floating held nets (items 52 and 57).
      - thresholds rows; tests/test_frontend.py (memory moves the thresholds
-       outward)
+       outward); model bench (enob at ss with 24 samples, model_agreement at
+       tt, ss and ff)
    * - 21
      - The power row left out the current of VCM and VCMI, which return the
        kick charge every cycle, and the clock-buffer bench loaded PH1E_B
