@@ -16,7 +16,8 @@
 * so the gate-to-bulk voltage of the boosted nMOS and the junctions of G and
 * T to the substrate exceed VDD. With the channel inverted, no gate-source,
 * gate-drain or drain-source pair does, except at the turn-on edge, where P
-* overshoots VDD by about 85 mV and T leads G (below).
+* overshoots VDD by up to 55 mV and T-G exceeds VDD by up to 60 mV for
+* about 40 ps at tt (below).
 
 .subckt track_hold VINP VINN VCMI REFP REFN VCM PH1E PH1E_B PH1 PH1_B PH2 PH2_B
 + SP SN RP RN CM VDD VSS
@@ -133,28 +134,30 @@ XSHPP  BSN  PH2_B  VCMI VDD  sg13_lv_pmos w=96u   l=0.13u ng=24
 * ----------------------------------------------------------------------------
 * Bootstraps
 * ----------------------------------------------------------------------------
-* B4 precharges B from the input before G rises, so that B does not swing
-* below VSS when T first shares its charge with G. B4 turns on at PH above
-* Vt while B6 holds P at VDD until PH nears VDD-Vt, so B and T rise by 0.2 to
-* 0.3 V ahead of G and T-G exceeds VDD by that much on B2 for about 30 ps at
-* tt. B7 is wide and P carries no capacitor, so that P falls and B5 turns on
-* early in that window. B11 holds X at VDD while
-* the switch is on, because B9 alone would leave X at VDD-Vt and more than
-* VDD across B9 for inputs above 0.75 V. B10 is narrow so that X falls no
-* faster than G at turn-off, except on the track switches, where 1 um left
-* the switch conducting at the CLKC edge at ff (SP 2.3 mV short). With 4 um,
-* G is below the input 0.1 ns after PH2 rises and B9 still sees at most
-* 1.17 V at ff. B1 and B2 recharge the capacitor within the off phase at
-* ss.
+* At turn-on T-G stays within VDD only while B stays below G plus VDD less
+* the capacitor voltage (about 25 mV), and B stays above VSS only while G's
+* gate charge is fed into the capacitor. B2 is wide for both. Until G passes
+* VDD-Vt it holds T near VDD, and so B near VSS, against the charge that B7
+* moves from P into B and against the pull of G. This costs about 20 mV of
+* boost on the track switches. B4 feeds G's charge from the input but lifts
+* B ahead of G, so it is no wider than a dip below VSS needs. The capacitor
+* on P slows its overshoot at turn-on. B11 holds X at VDD while the switch
+* is on, because B9 alone would leave X at VDD-Vt and more than VDD across
+* B9 for inputs above 0.75 V. B10 is narrow so that X falls no faster than G
+* at turn-off, except on the track switches, where 1 um left the switch
+* conducting at the CLKC edge at ff (SP 2.3 mV short). With 4 um, G is below
+* the input 0.1 ns after PH2 rises and B9 still sees at most 1.17 V at ff.
+* B1 and B2 recharge the capacitor within the off phase at ss.
+
 * track switch of SP, from VINN
 XCBTN  TTN  BTN    cap_cmim w=40.5u l=40.5u
 XBTN1  BTN  PH1_B  VSS  VSS  sg13_lv_nmos w=12.8u    l=0.13u ng=3
-XBTN2  TTN  GTN    VDD  TTN  sg13_lv_pmos w=12.8u    l=0.13u ng=3
+XBTN2  TTN  GTN    VDD  TTN  sg13_lv_pmos w=153.6u  l=0.13u ng=36  $ T held at VDD until G rises
 XBTN3  BTN  GTN    VINN VSS  sg13_lv_nmos w=25.6u   l=0.13u ng=6
-XBTN4  BTN  PH1    VINN VSS  sg13_lv_nmos w=9.6u    l=0.13u
+XBTN4  BTN  PH1    VINN VSS  sg13_lv_nmos w=4.8u    l=0.13u        $ B leads G by 85 mV at most
 XBTN5  GTN  PTN    TTN  TTN  sg13_lv_pmos w=38.4u   l=0.13u ng=10
 XBTN6  PTN  PH1    VDD  VDD  sg13_lv_pmos w=3.2u    l=0.13u
-XBTN7  PTN  PH1    BTN  VSS  sg13_lv_nmos w=25.6u   l=0.13u ng=6   $ P falls ahead of B
+XBTN7  PTN  PH1    BTN  VSS  sg13_lv_nmos w=12.8u    l=0.13u ng=3
 XBTN8  PTN  GTN    BTN  VSS  sg13_lv_nmos w=1.6u    l=0.13u
 XBTN9  GTN  VDD    XTN  VSS  sg13_lv_nmos w=38.4u   l=0.13u ng=10
 XBTN10 XTN  PH1_B  VSS  VSS  sg13_lv_nmos w=6.4u    l=0.13u
@@ -163,12 +166,12 @@ XBTN11 XTN  PH1_B  VDD  VDD  sg13_lv_pmos w=1.6u    l=0.13u
 * track switch of SN, from VINP
 XCBTP  TTP  BTP    cap_cmim w=40.5u l=40.5u
 XBTP1  BTP  PH1_B  VSS  VSS  sg13_lv_nmos w=12.8u    l=0.13u ng=3
-XBTP2  TTP  GTP    VDD  TTP  sg13_lv_pmos w=12.8u    l=0.13u ng=3
+XBTP2  TTP  GTP    VDD  TTP  sg13_lv_pmos w=153.6u  l=0.13u ng=36  $ T held at VDD until G rises
 XBTP3  BTP  GTP    VINP VSS  sg13_lv_nmos w=25.6u   l=0.13u ng=6
-XBTP4  BTP  PH1    VINP VSS  sg13_lv_nmos w=9.6u    l=0.13u
+XBTP4  BTP  PH1    VINP VSS  sg13_lv_nmos w=4.8u    l=0.13u        $ B leads G by 85 mV at most
 XBTP5  GTP  PTP    TTP  TTP  sg13_lv_pmos w=38.4u   l=0.13u ng=10
 XBTP6  PTP  PH1    VDD  VDD  sg13_lv_pmos w=3.2u    l=0.13u
-XBTP7  PTP  PH1    BTP  VSS  sg13_lv_nmos w=25.6u   l=0.13u ng=6   $ P falls ahead of B
+XBTP7  PTP  PH1    BTP  VSS  sg13_lv_nmos w=12.8u    l=0.13u ng=3
 XBTP8  PTP  GTP    BTP  VSS  sg13_lv_nmos w=1.6u    l=0.13u
 XBTP9  GTP  VDD    XTP  VSS  sg13_lv_nmos w=38.4u   l=0.13u ng=10
 XBTP10 XTP  PH1_B  VSS  VSS  sg13_lv_nmos w=6.4u    l=0.13u
@@ -177,12 +180,12 @@ XBTP11 XTP  PH1_B  VDD  VDD  sg13_lv_pmos w=1.6u    l=0.13u
 * hold switches, from VCMI
 XCBHD  THD  BHD    cap_cmim w=59u l=59u
 XBHD1  BHD  PH2_B  VSS  VSS  sg13_lv_nmos w=16u   l=0.13u ng=4
-XBHD2  THD  GHD    VDD  THD  sg13_lv_pmos w=16u   l=0.13u ng=4
+XBHD2  THD  GHD    VDD  THD  sg13_lv_pmos w=256u  l=0.13u ng=64  $ T held at VDD until G rises
 XBHD3  BHD  GHD    VCMI VSS  sg13_lv_nmos w=48u   l=0.13u ng=12
-XBHD4  BHD  PH2    VCMI VSS  sg13_lv_nmos w=20u   l=0.13u ng=5   $ feeds G's charge, B above VSS
+XBHD4  BHD  PH2    VCMI VSS  sg13_lv_nmos w=10u   l=0.13u ng=3   $ B above VSS while G draws
 XBHD5  GHD  PHD    THD  THD  sg13_lv_pmos w=72u   l=0.13u ng=18
 XBHD6  PHD  PH2    VDD  VDD  sg13_lv_pmos w=2u    l=0.13u
-XBHD7  PHD  PH2    BHD  VSS  sg13_lv_nmos w=48u   l=0.13u ng=12  $ P falls ahead of B
+XBHD7  PHD  PH2    BHD  VSS  sg13_lv_nmos w=24u   l=0.13u ng=6
 XBHD8  PHD  GHD    BHD  VSS  sg13_lv_nmos w=1u    l=0.13u
 XBHD9  GHD  VDD    XHD  VSS  sg13_lv_nmos w=72u   l=0.13u ng=18
 XBHD10 XHD  PH2_B  VSS  VSS  sg13_lv_nmos w=3u    l=0.13u
@@ -192,12 +195,12 @@ XBHD11 XHD  PH2_B  VDD  VDD  sg13_lv_pmos w=1u    l=0.13u
 * The VCMI bootstrap scaled to its switch.
 XCBRH  TRH  BRH    cap_cmim w=22u l=22u
 XBRH1  BRH  PH2_B  VSS  VSS  sg13_lv_nmos w=2u    l=0.13u
-XBRH2  TRH  GRH    VDD  TRH  sg13_lv_pmos w=2u    l=0.13u
+XBRH2  TRH  GRH    VDD  TRH  sg13_lv_pmos w=24u   l=0.13u ng=12  $ T held at VDD until G rises
 XBRH3  BRH  GRH    REFP VSS  sg13_lv_nmos w=6u    l=0.13u ng=2
-XBRH4  BRH  PH2    REFP VSS  sg13_lv_nmos w=3u    l=0.13u        $ feeds G's charge, B above VSS
+XBRH4  BRH  PH2    REFP VSS  sg13_lv_nmos w=1.5u  l=0.13u        $ B above VSS while G draws
 XBRH5  GRH  PRH    TRH  TRH  sg13_lv_pmos w=10u   l=0.13u ng=2
 XBRH6  PRH  PH2    VDD  VDD  sg13_lv_pmos w=2u    l=0.13u
-XBRH7  PRH  PH2    BRH  VSS  sg13_lv_nmos w=8u    l=0.13u ng=2   $ P falls ahead of B
+XBRH7  PRH  PH2    BRH  VSS  sg13_lv_nmos w=4u    l=0.13u
 XBRH8  PRH  GRH    BRH  VSS  sg13_lv_nmos w=0.5u  l=0.13u
 XBRH9  GRH  VDD    XRH  VSS  sg13_lv_nmos w=10u   l=0.13u ng=2
 XBRH10 XRH  PH2_B  VSS  VSS  sg13_lv_nmos w=0.5u  l=0.13u
@@ -243,20 +246,24 @@ XWGTN  GTN  VSS  cparasitic c=8f
 XWTTN  TTN  VSS  cparasitic c=4f
 XWBTN  BTN  VSS  cparasitic c=8f
 XWPTN  PTN  VSS  cparasitic c=1f
+XCPTN  PTN  VSS  cap_cmim w=5u l=5u
 XWXTN  XTN  VSS  cparasitic c=1f
 XWGTP  GTP  VSS  cparasitic c=8f
 XWTTP  TTP  VSS  cparasitic c=4f
 XWBTP  BTP  VSS  cparasitic c=8f
 XWPTP  PTP  VSS  cparasitic c=1f
+XCPTP  PTP  VSS  cap_cmim w=5u l=5u
 XWXTP  XTP  VSS  cparasitic c=1f
 XWGHD  GHD  VSS  cparasitic c=8f
 XWTHD  THD  VSS  cparasitic c=4f
 XWBHD  BHD  VSS  cparasitic c=6f
 XWPHD  PHD  VSS  cparasitic c=1f
+XCPHD  PHD  VSS  cap_cmim w=5u l=5u
 XWXHD  XHD  VSS  cparasitic c=1f
 XWGRH  GRH  VSS  cparasitic c=2f
 XWTRH  TRH  VSS  cparasitic c=1f
 XWBRH  BRH  VSS  cparasitic c=2f
 XWPRH  PRH  VSS  cparasitic c=1f
+XCPRH  PRH  VSS  cap_cmim w=3u l=3u      $ P overshoot within that of the VCMI bootstrap
 XWXRH  XRH  VSS  cparasitic c=1f
 .ends track_hold
