@@ -1386,3 +1386,101 @@ decision bench, the extracted comparator at ss read 1.63 to 1.84 ns at 0 C
 where a decision came, against a window of 1.63 ns, and no cell decided
 before CLKC fell at 85 C (run dec_ext_clk28, with the layout key set in a
 configuration under build/ that is not committed).
+
+58. Bootstrap terminals beyond VDD at turn-on
+---------------------------------------------
+
+make bad-input found terminal pairs of every bootstrap at 1.45 to 1.53 V
+against VDD 1.2 V at tt, for 60 to 90 ps a cycle, with an in-range input as
+with an over-range one. A 2-sample in-range run at tt (run q_base) shows one
+mechanism in all four bootstraps. B1 lets go of B as PH rises, and B is then
+held only through the capacitor to T, which B2 holds at VDD through roughly
+150 ohm. B4 conducts as soon as PH passes Vt, while B6 holds P at VDD until
+PH nears VDD-Vt, and B7 empties P into B. B and T therefore rise 0.21 to
+0.27 V while G is still at 0 V (SP track at 13.866 ns: B 0.269 V, T
+1.443 V), which is 1.45 V from drain to gate on B2. Once B5 conducts, the
+switch gates draw their charge through the capacitor. On the hold
+bootstraps nothing feeds B until G passes the input plus Vt, so B and T
+slide down together and P follows B (26.508 ns: B -0.342 V, P -0.329 V),
+which is 1.53 V on B6 and 1.46 V on B4.
+
+With T = B + Vc (Vc 1.17 to 1.18 V at tt), T-G stays within VDD only while B
+leads G by less than about 25 mV, and B stays above VSS only while G's
+charge enters B from a positive node. A wide B2 does both, because it holds
+T at VDD, and so B near VSS, until G passes VDD-Vt. The kept sizes widen B2
+twelvefold (sixteen on VCMI), halve the track B4, widen the hold B4 to 10 um
+(VCMI) and 1.5 um (REFP) and raise the REFP P capacitor to 3 um by 3 um.
+make bad-input then gives 1.253 V (tracks), 1.258 V (VCMI) and 1.262 V
+(REFP) at tt, 1.13 to 1.14 V against 1.08 V at ss and 1.37 to 1.38 V
+against 1.32 V at ff (in range). The rest is edge coupling and the phases'
+own overshoot (PH1_B reaches 1.231 V at tt, seen by B1 and B10). The wide B2
+costs 18 mV of track boost, and the previous-sample memory at ss rose from
+0.520 % to 0.553 % (settling bench). Open.
+
+59. Wider hold B4 alone
+-----------------------
+
+B4 at 20 um (VCMI) and 3 um (REFP) kept B above VSS but lifted it earlier,
+so T-G on B2 rose to 1.49 V (VCMI), with the tracks unchanged at 1.45 V
+(run e1).
+
+60. Faster P without its capacitor
+----------------------------------
+
+Doubling every B7 and removing the P capacitors on top of item 59 gave
+1.39 V (tracks), 1.48 V (VCMI) and 1.46 V (REFP), all T-G on B2 (run e2).
+P overshot VDD by 85 mV, and B still rose 0.19 V ahead of G.
+
+61. B4 gated by the inverse of P
+--------------------------------
+
+With B4 opened only after B5 conducted, B still rose 0.23 V ahead of G from
+P's charge through B7, and then dipped to -0.35 V before the inverter
+turned B4 on, 1.50 to 1.57 V on the inverter's pMOS (runs e3 and e4).
+
+62. Wide B2 with the hold B4 at 2 um
+------------------------------------
+
+B2 four times wider on the first sizes brought the tracks to 1.33 V, but
+the VCMI B still dipped, 1.44 V on B6 (run e6).
+
+63. B2 width against boost
+--------------------------
+
+On the sizes of item 60, B2 four times wider gave 1.30 to 1.35 V (run e5)
+and twelve times 1.28 to 1.31 V (run e7). With B7 back at its first width it
+gave 1.26 to 1.28 V, limited by P's overshoot on B5, at 33 mV less track
+boost (run e8). Six times, with the P capacitors, gave 1.31 to 1.33 V (run
+e10).
+
+64. B2 without B4
+-----------------
+
+Removing B4 from run e8 raised the boost but let B and P dip below VSS
+again, 1.36 V from VDD to P on the REFP B6 (run e12).
+
+65. Wider B6 against P's overshoot
+----------------------------------
+
+Tripling B6 left P-G at 1.28 V (run e14). The P capacitors brought P within
+1.27 V (run e13), and the REFP one at 3 um by 3 um within 1.25 V (run e15).
+
+66. Track B4 at 9.6 um with the wide B2
+---------------------------------------
+
+With the wide B2 the first track B4 lifted B earlier, so B2 returned more of
+T's charge to VDD. T-G rose to 1.266 V and the track boost fell from 0.956
+to 0.919 V (run e16).
+
+67. Track B9 at turn-off
+------------------------
+
+At turn-off of the track switches X falls ahead of G, so B9 sees 1.27 V
+against VDD 1.08 V at ss (in range) and up to 1.35 to 1.36 V over range at
+tt. The figures are the same on the old and new sizes (16-sample cm_high
+runs at tt, 32-sample in-range runs at ss), so the turn-on excursions had
+hidden them. Open.
+
+Runs e1 to e16 and q_base are 2-sample in-range runs of make bad-input's
+bench at tt (9 cycles) with a trial track_hold.spice, unless another case is
+named.
