@@ -11,14 +11,13 @@ import numpy as np
 
 import conditions
 import runner
-from held_gates import held_net, row
-from make_decision import programming, ruled
+from held_gates import row
+from make_decision import DELAY, clocks, held_cell, ruled
 
 CONDITIONS = conditions.read()
 CELLS = range(1, 16)
 PERIOD = CONDITIONS["period"]
 FIRST_EDGE = CONDITIONS["first_edge"]
-DELAY = 1.5e-9           # a full track phase from the operating point
 MOVE = 3.1e-9            # inputs move this long after their cycle's CLK edge
 EDGE = 0.1e-9
 BRACKET = 0.05           # assumed ends either side of the scaled ideal threshold
@@ -55,28 +54,11 @@ def centre(k, reference):
 
 def cell(k):
     """Signal sources, held nets, comparator and SR latch of cell k."""
-    left, right = programming(k)
-    gates = {"sp": 7, "sn": 7}
-    for net in left + right:
-        gates[net] = gates.get(net, 0) + 1
-    lines = [
-        "",
-        f"* comparator {k}",
+    return held_cell(k, [
         row(f"VIN{k}", f"in{k}", "0", "dc 0 external"),
         row(f"ESP{k}", f"sp{k}s", "cmi", f"in{k} 0 0.5"),
         row(f"ESN{k}", f"sn{k}s", "cmi", f"in{k} 0 -0.5"),
-        row(f"RSP{k}", f"sp{k}s", f"sp{k}r", "50"),
-        row(f"RSN{k}", f"sn{k}s", f"sn{k}r", "50"),
-    ]
-    for net, count in gates.items():
-        level = f"{net}{k}r" if net in ("sp", "sn") else f"{net}r"
-        lines += held_net(f"{net}{k}", count, level)
-    lines += [
-        f"{'XC' + str(k):<9}clkc sp{k} sn{k} " + " ".join(f"{net}{k}" for net in left + right),
-        f"{'+':<9}outp{k} outn{k} vdd 0 comparator",
-        f"{'XSR' + str(k):<9}outp{k} outn{k} q{k} vdd 0 sr_latch",
-    ]
-    return lines
+    ])
 
 
 def deck(header, netlist, hold):
@@ -89,26 +71,7 @@ def deck(header, netlist, hold):
         f".include {conditions.FILE}",
         ".csparam vdd={vdd}",
     ]
-    lines += ruled("Supply and clocks")
-    lines += [
-        row("VDD", "vdd", "0", "{vdd}"),
-        row("VCK", "clks", "0", f"pulse(0 {{vdd}} {{first_edge+{DELAY * 1e9:g}n}} {{clock_edge}} "
-            "{clock_edge} {clock_high} {period})"),
-        row("RCK", "clks", "clk", "{r_clk}"),
-        "XCB      clk ph1e ph1e_b ph1 ph1_b ph2 ph2_b clkc clkd vdd 0 clock_buffer",
-        "",
-        "* track-and-hold phases that drive nothing here, lumped as its switch gates",
-        row("XL1", "ph1", "0", "cparasitic c=0.4p"),
-        row("XL1B", "ph1_b", "0", "cparasitic c=0.4p"),
-        row("XL2", "ph2", "0", "cparasitic c=0.4p"),
-        row("XL2B", "ph2_b", "0", "cparasitic c=0.4p"),
-        row("XLD", "clkd", "0", "cparasitic c=20f"),
-        "",
-        "* estimated wiring",
-        row("XWE", "ph1e", "0", "cparasitic c=60f"),
-        row("XWEB", "ph1e_b", "0", "cparasitic c=60f"),
-        row("XWCK", "clkc", "0", "cparasitic c=60f"),
-    ]
+    lines += clocks()
     lines += ruled("Held reference and common-mode levels of the track-and-hold")
     lines += [
         row("VRP", "rps", "0", f"{hold['reference_common'] + reference / 2:.6f}"),
