@@ -55,23 +55,27 @@ pin impedances of every bench are in benches/conditions.spice. `.ci/run` is what
 and the Debian packages it needs, checks that ngspice's shared library loads, prints
 signoff/pending and calls `make check`.
 
-The last whole CI run on a clean clone with an empty HOME (commit 2f04269) took 61 minutes on
+The last whole CI run on a clean clone with an empty HOME (commit 2f885f4) took 72 minutes on
 8 cores and ended in SIGNOFF PASS for signoff/comparator.toml and SIGNOFF OPEN for
 signoff/flash4.toml, against the 60 minutes that the project allows itself (signoff/pending,
-ci_time). Its simulations took about 450 CPU-minutes. The table gives each bench's runs and
-CPU time in that run, from the first to the last file of each run folder, summed over its folders.
-The threshold search is one transient a sample and printed 94 cycles a sample on average at ss
-and 91 at ff (at most 115 and 105). The decision bench is one transient of 42 cycles a
-temperature.
+ci_time). Its simulations took about 530 CPU-minutes, against about 450 for the run of 2f04269:
+each bench took 9 to 48 % more CPU than in that run. The CLKC driver, the comparator's output
+inverters and the bootstraps changed in between (doc/failures.rst items 39, 47 and 58), and which of
+them costs the time has not been measured. The table gives each
+bench's runs and CPU time in that run, from the first to the last file of each run folder, summed
+over its folders. The threshold search is one transient a sample and printed 84 cycles a sample on
+average at ss and 100 at ff (at most 105 and 115). The decision bench is one transient of 42
+cycles a temperature. The model's comparator bench was changed after this run to take the
+decision bench's CLKC straps (doc/failures.rst item 39), and its bench alone was rerun.
 
 | bench | runs | CPU minutes |
 |---|---|---|
-| thresholds | 48 | 299 |
-| model | 27 | 59 |
-| offset | 75 | 26 |
-| ramp64 | 3 | 26 |
-| decision | 2 | 18 |
-| ramp128 | 1 | 17 |
+| thresholds | 48 | 358 |
+| model | 27 | 58 |
+| ramp64 | 3 | 34 |
+| offset | 75 | 30 |
+| decision | 2 | 27 |
+| ramp128 | 1 | 19 |
 | energy, noise, hold_gains | 7 | 3 |
 | encoder, flow | 2 | 1 |
 | comparator.toml (drc, lvs, pex, offset on the extraction, layout fault) | | 2 |
