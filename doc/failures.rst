@@ -1178,6 +1178,12 @@ A 48 um driver with its predriver at a third made the fifth delay inverter
 to 1.16 ns and no cell decided at either temperature (run dec_clkc48). The
 kept sizing doubles the driver to 28 um and triples the last delay inverter
 to 1.5 um, which gives 1.36 ns at 0 C and 1.58 ns at 85 C (run dec_clkc28).
+The model's comparator bench now takes the same clocks and CLKC straps from
+benches/make_decision.py. On the design of the sign-off run of 2f885f4 it
+then gives ENOB 3.651 to 3.934 bit over the 24 ss samples and a model
+agreement of 0.046, 0.087 and 0.050 LSB at tt, ss and ff (model bench, run
+model_final), against 3.652 to 3.938 bit and 0.042 to 0.088 LSB with 60 fF
+on CLKC in that sign-off run.
 
 40. Bad-input run reading CLKC under the wrong name
 ---------------------------------------------------
