@@ -60,8 +60,9 @@ The last whole CI run on a clean clone with an empty HOME (commit 2f885f4) took 
 signoff/flash4.toml, against the 60 minutes that the project allows itself (signoff/pending,
 ci_time). Its simulations took about 530 CPU-minutes, against about 450 for the run of 2f04269:
 each bench took 9 to 48 % more CPU than in that run. The CLKC driver, the comparator's output
-inverters and the bootstraps changed in between (doc/failures.rst items 39, 47 and 58), and which of
-them costs the time has not been measured. The table gives each
+inverters and the bootstraps changed in between (doc/failures.rst items 39, 47 and 58). On a
+22-cycle front-end deck at tt they cost 4 % more Newton iterations and 12 % more CPU together, so
+the rest of the rise is not understood. The table gives each
 bench's runs and CPU time in that run, from the first to the last file of each run folder, summed
 over its folders. The threshold search is one transient a sample and printed 84 cycles a sample on
 average at ss and 100 at ff (at most 105 and 115). The decision bench is one transient of 42
