@@ -10,6 +10,7 @@ from pathlib import Path
 
 import numpy as np
 
+import converter  # noqa: E402
 import frontend  # noqa: E402
 import ramp  # noqa: E402
 import runner  # noqa: E402
@@ -188,31 +189,9 @@ def deck(samples, common, swing, header, netlist, nodes):
     thermometer = " ".join(f"v(xadc.th{k})" for k in CELLS)
     stress = " ".join(f"v({node})" for node in nodes)
     phases = " ".join(f"v({node})" for node in PHASES.values())
-    return f"""* flash4 whole converter, {swing:.2f} V sine at {common:.4f} V common mode
-.include {header}
-.include {netlist}
-{frontend.FRONT_END}
-.include {ROOT}/cells/flash4.spice
-.csparam vdd={{vdd}}
-
-* supplies, clock and reset
-VDDCK vddck 0     {{vdd}}
-VDDA  vdda  0     {{vdd}}
-VDDL  vddl  0     {{vdd}}
-{frontend.CLOCK}
-VRST  rsts  0     pwl(0 0 {FIRST_EDGE + 1.5 * PERIOD:.4e} 0 {FIRST_EDGE + 1.5 * PERIOD + 50e-12:.4e} {{vdd}})
-RRST  rsts  rst_n 50
-
-* input and references
-{frontend.sources(sine(common, swing, 1, first_sample), sine(common, swing, -1, first_sample))}
-
-* converter and its load
-XADC  vinp vinn vcmi refp refn vcm clk rst_n d0 d1 d2 d3 vddck vdda vddl 0 flash4
-XWD0  d0 0 cparasitic c=5f
-XWD1  d1 0 cparasitic c=5f
-XWD2  d2 0 cparasitic c=5f
-XWD3  d3 0 cparasitic c=5f
-
+    return f"""{converter.converter_netlist(
+        f"flash4 whole converter, {swing:.2f} V sine at {common:.4f} V common mode", header, netlist,
+        sine(common, swing, 1, first_sample), sine(common, swing, -1, first_sample))}
 .control
 option reltol=1e-3
 save v(clk) v(d0) v(d1) v(d2) v(d3) v(vinps) v(vinns) {thermometer} {phases} {stress}

@@ -7,7 +7,8 @@ import shutil
 import sys
 from pathlib import Path
 
-sys.path.insert(0, str(Path(__file__).resolve().parent))
+if str(Path(__file__).resolve().parent) not in sys.path:
+    sys.path.insert(0, str(Path(__file__).resolve().parent))
 import frontend  # noqa: E402
 import ramp  # noqa: E402
 import runner  # noqa: E402
@@ -50,15 +51,9 @@ def power_measures(start, end):
     return "\n".join(lines)
 
 
-def deck(samples, header, netlist):
-    cycles = LEAD + samples + TRAIL
-    end = FIRST_EDGE + cycles * PERIOD
-    ramp_start = FIRST_EDGE + LEAD * PERIOD
-    currents = " ".join(f"i({source})" for source in list(SUPPLIES.values()) + list(PINS.values()))
-    measures = power_measures(ramp_start, end)
-    total = " + ".join(POWERS[1:])
-    prints = " ".join(POWERS)
-    return f"""* flash4 whole converter on a {samples}-sample ramp
+def converter_netlist(title, header, netlist, positive, negative):
+    """The whole converter with its supplies, clock, reset, sources and output load."""
+    return f"""* {title}
 .include {header}
 .include {netlist}
 {frontend.FRONT_END}
@@ -74,7 +69,7 @@ VRST  rsts  0     pwl(0 0 {FIRST_EDGE + 1.5 * PERIOD:.4e} 0 {FIRST_EDGE + 1.5 * 
 RRST  rsts  rst_n 50
 
 * input and references
-{frontend.sources(ramp_source(samples, 1), ramp_source(samples, -1))}
+{frontend.sources(positive, negative)}
 
 * converter and its load
 XADC  vinp vinn vcmi refp refn vcm clk rst_n d0 d1 d2 d3 vddck vdda vddl 0 flash4
@@ -82,7 +77,19 @@ XWD0  d0 0 cparasitic c=5f
 XWD1  d1 0 cparasitic c=5f
 XWD2  d2 0 cparasitic c=5f
 XWD3  d3 0 cparasitic c=5f
+"""
 
+
+def deck(samples, header, netlist):
+    cycles = LEAD + samples + TRAIL
+    end = FIRST_EDGE + cycles * PERIOD
+    ramp_start = FIRST_EDGE + LEAD * PERIOD
+    currents = " ".join(f"i({source})" for source in list(SUPPLIES.values()) + list(PINS.values()))
+    measures = power_measures(ramp_start, end)
+    total = " + ".join(POWERS[1:])
+    prints = " ".join(POWERS)
+    return f"""{converter_netlist(f"flash4 whole converter on a {samples}-sample ramp", header, netlist,
+                             ramp_source(samples, 1), ramp_source(samples, -1))}
 .control
 option reltol=1e-3
 save v(clk) v(d0) v(d1) v(d2) v(d3) {currents}
