@@ -7,7 +7,7 @@ CONFIG  := signoff/flash4.toml
 DRAWN   := signoff/comparator.toml
 
 .PHONY: all generated encoder layout test signoff check bench conversion corners crossings pin-ends \
-        bad-input datasheet model-linearity model-spectrum clean
+        bad-input datasheet model-linearity model-spectrum overdrive clean
 
 BENCH   ?= ramp64
 CORNER  ?= tt
@@ -110,6 +110,12 @@ pin-ends: all
 # ----------------------------------------------------------------------------
 bad-input: all
 	SIGNOFF=$(SIGNOFF) bash benches/bad_input.sh
+
+# ----------------------------------------------------------------------------
+# Decision time against overdrive at ss, outside CI
+# ----------------------------------------------------------------------------
+overdrive: all
+	SIGNOFF=$(SIGNOFF) bash benches/overdrive.sh
 
 # ----------------------------------------------------------------------------
 # Datasheet tables and plots from a whole sign-off run and the records

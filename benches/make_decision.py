@@ -2,6 +2,7 @@
 # ============================================================================
 # make_decision.py            writes the decision-time deck
 # ============================================================================
+import argparse
 import math
 from pathlib import Path
 
@@ -114,7 +115,7 @@ def advance():
     ]
 
 
-def control():
+def control(overdrive=OVERDRIVE):
     cells = " ".join(str(k) for k in CELLS)
     saves = " ".join(f"v(outp{k}) v(outn{k})" for k in CELLS)
     return [
@@ -186,7 +187,7 @@ def control():
         "  echo \"threshold of cell $k: $&value mV\"",
         "end",
         "",
-        f"* {TIMED_CYCLES // 2} cycles {OVERDRIVE * 1e3:g} mV above, then {TIMED_CYCLES // 2} below",
+        f"* {TIMED_CYCLES // 2} cycles {overdrive * 1e3:g} mV above, then {TIMED_CYCLES // 2} below",
         "let worst = 0",
         "let worst_cell = 0",
         "let sign = 1",
@@ -196,8 +197,8 @@ def control():
         "    let sign = -1",
         "  end",
         f"  foreach k {cells}",
-        f"    let positive = {VCM} + (threshold[$k] + sign*{OVERDRIVE})/2",
-        f"    let negative = {VCM} - (threshold[$k] + sign*{OVERDRIVE})/2",
+        f"    let positive = {VCM} + (threshold[$k] + sign*{overdrive})/2",
+        f"    let negative = {VCM} - (threshold[$k] + sign*{overdrive})/2",
         "    alter vsp$k dc = $&positive",
         "    alter vsn$k dc = $&negative",
         "  end",
@@ -283,9 +284,10 @@ def clocks():
     return lines
 
 
-def deck():
+def deck(overdrive=OVERDRIVE):
+    beyond = f"{overdrive * 1e3:g} mV"
     lines = [
-        "* flash4 decision: clock to decision 5 mV beyond each comparator's threshold",
+        f"* flash4 decision: clock to decision {beyond} beyond each comparator's threshold",
         "* " + "=" * 76,
         "* decision.sp                 clock-to-decision time of the fifteen cells",
         "* " + "=" * 76,
@@ -294,7 +296,7 @@ def deck():
         "* reset in track as in the track-and-hold, so the tail turn-on pulls the",
         "* gates down as in the converter. One transient, paused after every",
         f"* measured cycle, bisects every threshold at once in {STEPS} steps and then",
-        f"* times {TIMED_CYCLES // 2} cycles at +5 mV beyond it and {TIMED_CYCLES // 2} at -5 mV. The first input",
+        f"* times {TIMED_CYCLES // 2} cycles at +{beyond} beyond it and {TIMED_CYCLES // 2} at -{beyond}. The first input",
         f"* gets {FIRST_WARM_UP} warm-up cycles after the operating point, where a floating tail",
         f"* sits near its highest gate, every later bisection input {STEP_WARM_UP} and each",
         f"* timed sign {WARM_UP}, so the tails and drains start every measured cycle in the",
@@ -319,9 +321,17 @@ def deck():
     lines += ruled("Comparators on held gates")
     for k in CELLS:
         lines += cell(k)
-    lines += control()
+    lines += control(overdrive)
     return "\n".join(lines)
 
 
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="write the decision deck")
+    parser.add_argument("--overdrive-mv", type=float, default=OVERDRIVE * 1e3)
+    parser.add_argument("--out", type=Path, default=Path(__file__).with_name("decision.sp"))
+    arguments = parser.parse_args(argv)
+    arguments.out.write_text(deck(arguments.overdrive_mv * 1e-3))
+
+
 if __name__ == "__main__":
-    Path(__file__).with_name("decision.sp").write_text(deck())
+    main()

@@ -118,3 +118,11 @@ def test_cell_without_decision_fails(tmp_path):
     assert result.returncode != 0
     assert "gives no decision" in result.stdout
     assert "time_ns" not in figures
+
+
+def test_overdrive_reaches_the_timed_inputs(tmp_path):
+    make_decision.main(["--overdrive-mv", "2", "--out", str(tmp_path / "two.sp")])
+    text = (tmp_path / "two.sp").read_text()
+    assert "sign*0.002)/2" in text and "sign*0.005" not in text
+    assert "clock to decision 2 mV beyond" in text
+    assert make_decision.deck() == (Path(make_decision.__file__).with_name("decision.sp")).read_text()
