@@ -49,7 +49,10 @@ point of one corner. Outside CI, `make corners` runs the thresholds and model be
 mismatch samples at tt, ss and ff, `make crossings` the shortest bench of each block at the
 crossings of the specification's ranges (doc/crossings.txt), and `make pin-ends` the thresholds
 at the ends of the pin impedance ranges (doc/pin_ends.txt). `make bad-input` runs the whole converter at tt with an over-range sine and with the input
-common mode 25 mV either side of VCMI (doc/bad_input.txt). `make layout` draws the comparator
+common mode 25 mV either side of VCMI (doc/bad_input.txt). `make overdrive` times the decision bench at
+1, 2, 10 and 20 mV beyond each threshold at ss (doc/decision_overdrive.txt), and `make model-linearity`
+and `make model-spectrum` record the model's long ramp and spectrum (doc/model_linearity.txt,
+doc/model_spectrum.txt). `make layout` draws the comparator
 and the array into build/layout and measures two of the kit's rules on them. Clock, levels and
 pin impedances of every bench are in benches/conditions.spice. `.ci/run` is what CI runs: it installs the Python packages
 and the Debian packages it needs, checks that ngspice's shared library loads, prints
