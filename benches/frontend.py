@@ -388,41 +388,47 @@ def narrow(ends, cell, level, decision, imbalance):
 
     ends["low"] holds the highest level that decided negative, ends["high"] the
     lowest that decided positive, each with the imbalance waveform of its cycle.
-    A decision up to WINDOW beyond the other end still moves its own end, so
-    that the two ends cross and span the band in which the decision depends on
-    the samples before (the farther edge of that band is then reported). A
-    contradiction by more than WINDOW fails the search; an undecided probe (a
-    difference of exactly zero) moves nothing.
+    A decision up to WINDOW beyond the other end moves no end: its level joins
+    ends["band"], the levels at which the decision depended on the samples
+    before, and the report spans the bracket and that band. A contradiction by
+    more than WINDOW fails the search; an undecided probe (a difference of
+    exactly zero) moves nothing.
     """
     if decision < 0:
         beyond = level - ends["high"][0]
         if beyond > WINDOW + SLACK:
             raise SearchError(f"comparator {cell}: negative at {level * 1e3:.4f} mV, "
                               f"above a positive decision at {ends['high'][0] * 1e3:.4f} mV")
-        if level > ends["low"][0]:
+        if beyond < 0 and level > ends["low"][0]:
             ends["low"] = [level, imbalance]
     elif decision > 0:
         beyond = ends["low"][0] - level
         if beyond > WINDOW + SLACK:
             raise SearchError(f"comparator {cell}: positive at {level * 1e3:.4f} mV, "
                               f"below a negative decision at {ends['low'][0] * 1e3:.4f} mV")
-        if level < ends["high"][0]:
+        if beyond < 0 and level < ends["high"][0]:
             ends["high"] = [level, imbalance]
     else:
         return False
+    if beyond >= 0:
+        ends.setdefault("band", []).append(level)
     return beyond >= 0
 
 
 def width(ends):
-    """Width of a bracket, negative once contradicting decisions have crossed its ends."""
     return ends["high"][0] - ends["low"][0]
 
 
 def is_closed(ends):
-    """True once real decisions bound the threshold, or the band of contradicting
-    decisions around it, to WINDOW, up to rounding."""
-    return abs(width(ends)) <= WINDOW + SLACK and ends["low"][1] is not None \
+    """True once real decisions bound the threshold to WINDOW, up to rounding."""
+    return width(ends) <= WINDOW + SLACK and ends["low"][1] is not None \
         and ends["high"][1] is not None
+
+
+def span(ends):
+    """Lowest and highest level of the bracket and of any contradicting decisions."""
+    levels = [ends["low"][0], ends["high"][0]] + ends.get("band", [])
+    return min(levels), max(levels)
 
 
 def farther_edge(low, high, target):
@@ -447,7 +453,7 @@ class Search:
     alone move the ends, and a threshold is reported as the edge of its 1 mV
     window farther from ideal. Where two decisions contradict each other by
     up to 1 mV (the comparator's decision then depends on the samples before),
-    the ends cross and the edge of that band farther from ideal is reported.
+    the edge farther from ideal of the window widened by them is reported.
 
     Every probe follows its mirror sample (within HISTORY_SLACK), as each
     sample of a full-scale sine near Nyquist does, so the thresholds carry the
@@ -616,8 +622,7 @@ class Search:
                               for level, decisions, imbalances in self.readings if decisions[k]]
 
     def thresholds(self):
-        return {k: farther_edge(self.ends[k]["low"][0], self.ends[k]["high"][0], ideal(k))
-                for k in CELLS}
+        return {k: farther_edge(*span(self.ends[k]), ideal(k)) for k in CELLS}
 
 
 def write_log(state, path):

@@ -29,8 +29,9 @@ def main():
     print(f"fillers = {state.fillers}")
     print(f"surprises = {sum(state.surprises.values())}")
     print(f"contradictions = {sum(state.contradictions.values())}")
-    band = max(0.0, *(-frontend.width(state.ends[k]) for k in frontend.CELLS))
-    print(f"widest_band_mv = {band * 1e3:.4f}")
+    bands = [high - low for low, high in (frontend.span(state.ends[k]) for k in frontend.CELLS
+                                          if state.contradictions[k])]
+    print(f"widest_band_mv = {max(bands, default=0.0) * 1e3:.4f}")
     print(f"tau_ps = {state.tau * 1e12:.1f}")
     print(f"late_moves = {late}")
     return 0

@@ -1120,14 +1120,20 @@ has not been found.
 
 The decisions near a transition therefore depend on more than the level and
 its mirror sample, over a band narrower than the 1 mV window of the search.
-The search now lets the two ends of a bracket cross by up to 1 mV and
-reports the edge of the crossed band farther from ideal, which is the
-transition that the worse history sets. A contradiction wider than 1 mV
-still stops the search. The bench prints the contradictions and the widest
-band, and the search writes its probes, one line a cycle, beside the run
-(probes_search.txt). Sample 4 at ss, rerun from the sign-off run's header,
-now ends in 92 cycles with one contradiction of comparator 15, a band of
-0.39 mV, and errors of -12.85 to +12.50 mV (343 s of CPU).
+The search first let the two ends of a bracket cross by up to 1 mV and
+reported the edge of the crossed band farther from ideal. Sample 4 at ss,
+rerun from the sign-off run's header, then ended in 92 cycles with one
+contradiction of comparator 15, a band of 0.39 mV, and errors of -12.85 to
++12.50 mV (343 s of CPU). Crossing the ends drops the bracket's far end,
+so on the side towards ideal the report could move inwards by up to the
+window. A decision that contradicts the bracket by up to 1 mV now moves no
+end and joins a band beside it, and the report is the edge farther from
+ideal of the bracket and the band together, which is never nearer ideal
+than the bracket alone. A contradiction wider than 1 mV still stops the
+search. The bench prints the contradictions and the widest such span, and
+the search writes its probes, one line a cycle, beside the run
+(probes_search.txt). The sign-off run of 2f885f4 saw no contradiction in
+its 48 samples.
 
 38. Power against the 3 mW row
 ------------------------------

@@ -212,15 +212,21 @@ def test_contradicting_decisions_fail_beyond_the_window_in_either_direction():
     assert [bracket["low"][0], bracket["high"][0]] == [0.0210, 0.0220]
 
 
-def test_contradicting_decisions_within_the_window_cross_the_ends():
-    bracket = {"low": [0.0210, None], "high": [0.0215, None]}
+def test_contradicting_decisions_within_the_window_widen_the_span_both_ways():
+    # the window keeps its ends; the report spans them and the contradiction,
+    # so it never moves towards ideal
+    bracket = {"low": [0.0210, 1], "high": [0.0215, 1]}
     assert frontend.narrow(bracket, 8, 0.0219, -1, None)
-    assert [bracket["low"][0], bracket["high"][0]] == [0.0219, 0.0215]
-    assert frontend.is_closed({"low": [0.0219, 1], "high": [0.0215, 1]})
-    assert frontend.narrow(bracket, 8, 0.0212, 1, None)
-    assert [bracket["low"][0], bracket["high"][0]] == [0.0219, 0.0212]
-    assert frontend.farther_edge(bracket["low"][0], bracket["high"][0], 0.0) == 0.0219
-    assert frontend.farther_edge(bracket["low"][0], bracket["high"][0], 0.05) == 0.0212
+    assert [bracket["low"][0], bracket["high"][0]] == [0.0210, 0.0215]
+    assert frontend.is_closed(bracket)
+    assert not frontend.narrow(bracket, 8, 0.0212, 1, None)
+    assert [bracket["low"][0], bracket["high"][0]] == [0.0210, 0.0212]
+    assert frontend.span(bracket) == (0.0210, 0.0219)
+    assert frontend.farther_edge(*frontend.span(bracket), 0.0) == 0.0219
+    assert frontend.farther_edge(*frontend.span(bracket), 0.05) == 0.0210
+    low_side = {"low": [0.0210, 1], "high": [0.0215, 1]}
+    assert frontend.narrow(low_side, 8, 0.0203, 1, None)
+    assert frontend.span(low_side) == (0.0203, 0.0215)
 
 
 @pytest.mark.parametrize("sign", [1, -1])
