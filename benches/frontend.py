@@ -479,7 +479,7 @@ class Search:
         self.widths = {k: [] for k in CELLS}
         self.steps = {k: 0 for k in CELLS}
         self.contradictions = {k: 0 for k in CELLS}
-        self.log = []
+        self.outcomes = []
 
     @property
     def cycles(self):
@@ -575,8 +575,7 @@ class Search:
         self.levels.append(level)
         self.kinds.append(self.kind)
         target, expected = self.target if self.target is not None else (0, 0)
-        self.log.append((level, self.kind, target, expected,
-                         int(np.sign(decisions[target])) if target else 0))
+        self.outcomes.append((target, expected, int(np.sign(decisions[target])) if target else 0))
         cycle = len(self.levels) - 1
         if cycle < WARM_UP:
             return
@@ -629,7 +628,8 @@ def write_log(state, path):
     """One line a cycle: level, kind, the comparator probed with the decision
     expected and the one it gave (0 for none)."""
     lines = ["# cycle  level_mv  kind      comparator  expected  decision"]
-    for cycle, (level, kind, target, expected, decision) in enumerate(state.log):
+    for cycle, (level, kind, (target, expected, decision)) in enumerate(
+            zip(state.levels, state.kinds, state.outcomes)):
         lines.append(f"{cycle:7d}  {level * 1e3:9.4f}  {kind:<8}  {target:10d}  {expected:8d}  "
                      f"{decision:8d}")
     lines.append("# comparator  level_mv  decision  crossing_ns, every point of the estimates")
