@@ -252,3 +252,9 @@ The table lists every case that held for the plan.
        far and two warm-up cycles paid once, and it prints its cycle count
        (77 to 89 at the nominal points).
      - the lock; CI time in the README
+   * - 23
+     - array_bus lumps the straps' capacitance to VSS, dropping the SP-RN and
+       SN-RP coupling, and no quantizer row runs the drawn array.
+     - serious
+     - None yet; the datasheet and signoff/pending state it.
+     - layout_in_rows, threshold_*
