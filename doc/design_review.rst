@@ -254,7 +254,7 @@ The table lists every case that held for the plan.
      - the lock; CI time in the README
    * - 23
      - array_bus lumps the straps' capacitance to VSS, dropping the SP-RN and
-       SN-RP coupling, and no quantizer row runs the drawn array.
+       SN-RP coupling; no quantizer row runs the drawn array.
      - serious
-     - None yet; the datasheet and signoff/pending state it.
-     - layout_in_rows, threshold_*
+     - None yet; the datasheet and pending list say so.
+     - no project run yet (pending: layout_in_rows, threshold_*)
